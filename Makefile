@@ -1,0 +1,31 @@
+PYTHON := build/venv/bin/python
+CONFIG := signoff/laiquad.toml
+
+.PHONY: all venv tables test trim signoff ci clean
+
+all: test signoff
+
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+
+tables: venv
+	$(PYTHON) -m laiquad.tables
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+trim: venv
+	signoff sim $(CONFIG) trim --corner tt
+
+signoff: venv
+	signoff run $(CONFIG)
+
+ci: test signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of the driver was reviewed before any circuit existed, by working concrete
+cases through it at the worst corner. Each fault below was shown by hand calculation
+and the plan was changed. A second reading of the plan added cases 10 and 11. No limit
+was eased for any of them. "Covered by" names the row, bench or test that now holds
+the case; where the part is not built yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An NMOS beta-multiplier core with rppd spreads the diode's 2I/gm about 2x over
+       corners, so the first trim step reaches 1.0 to 1.1 mV at ff_hot and 1.07 mV at
+       ss with bcs passives at 85 C.
+     - breaks trim_step
+     - PMOS core with rsil, generator diodes at the core's L and current density, so
+       2I/gm follows 1/(beta_p R). Unit trim width x of about 0.004.
+     - trim_range, trim_step and trim_monotonic (trimsweep) at every corner. The run at
+       the crossings is not done yet and is listed in ``signoff/pending``.
+   * - 2
+     - VDD ripple at codes 0 and 127 moves pair A's differential bias by about 0.12 mV,
+       because the gate feed current flows through generator impedances that differ by
+       about 0.66 kOhm.
+     - breaks ripple_bias
+     - R_iso (rhigh, about 50 kOhm) between each diode and a feed node with C_dec
+       (about 2 pF) to VDD.
+     - ripple_bias (ripple) at every corner.
+   * - 3
+     - At ff_hot and 0.5 GHz the gate kickback into a bare 2.6 kOhm feed puts about
+       118 mV peak-to-peak on vb and shifts the gate bias by 2.5 to 3.5 mV, differently
+       at each code.
+     - breaks the residual budget
+     - Kickback returns through C_dec behind R_iso. lo997 also runs 0.5 GHz and prints
+       the running-minus-rest gate bias shift.
+     - lo997 at typical in CI (bias_shift_500m_mv). The 0.5 GHz run at every corner is
+       for the datasheet and is not done yet.
+   * - 4
+     - A per-gate last stage turns a 1 sigma mismatch into about 0.085 ps of edge skew,
+       about 0.7 mV of effective offset, which a static trim cannot see.
+     - weakens verification
+     - One last stage per LO phase drives both gates of that phase, so active timing
+       errors are common to a phase. Per-gate elements are passive.
+     - trim prints voff_running_mv, each pair's offset with the LO running at 1 GHz at
+       the trimmed codes. The IIP2 model comes with the third release.
+   * - 5
+     - The pairs share their loads, so pair B's imbalance moves pair A's balance. A
+       sample at +4.5 mV and -4.5 mV keeps 0.66 mV after a trim of one pair at a time.
+     - breaks residual_voff
+     - trim measures the cross-sensitivity and the code search solves both pairs
+       together, then measures, searches and applies again.
+     - residual_voff_typical and residual_voff on every sample.
+       ``tests/test_model.py::test_joint_search_trims_coupled_pairs`` runs opposite-sign
+       3 sigma offsets.
+   * - 6
+     - Settling counted once per time constant. Reaching 0.5 mV from 0.55 V takes about
+       7 tau, so the sink filter at ss_cold with wcs parts and a late core start come to
+       about 1.9 us against 2 us.
+     - breaks the settle margin
+     - Every stage budgeted as tau ln(start error / 0.5 mV) at ss_cold with wcs parts.
+       Sink filter tau at most 0.15 us there, R_iso C_dec at most 0.1 us.
+     - settle and startup (powerup) at every corner.
+   * - 7
+     - With the LO at rest C_in blocks the DC and the replica holds each first inverter
+       at its trip point, so the chains rest in class A at their highest current, in a
+       state that changes with the mismatch sample.
+     - hides a power state
+     - The rest state is stated as it is. No bench assumes that the chains rest at a
+       rail.
+     - power_at_rest (powerup) at typical.
+   * - 8
+     - At x = 0.0075 and one unit a finger the array is about 1,040 PMOS, so every
+       extracted bench grows from about 190 to 1,200 devices and CI to about 55 minutes.
+     - breaks the CI time aim
+     - At most 300 drawn MOS in the array, every trim bit built from unit fingers.
+     - The array layout comes with the second release and is listed in
+       ``signoff/pending``. The schematic count is in the datasheet notes.
+   * - 9
+     - Voff before trim counted the area terms alone. The kit's dw and dl terms add
+       about 1.6 mV at L = 0.13 um, so sigma is about 2.2 mV.
+     - weakens the model
+     - Budget corrected. The trim bench draws all four kit terms on every device.
+     - voff_untrimmed (trim) on every sample. The model's own prediction comes with the
+       third release.
+   * - 10
+     - The ripple bench had no duty error, so the largest term of its budget was never
+       exercised. A 15 ps skew is 4 % at 2.7 GHz, which alone gives about 0.11 mV.
+     - breaks ripple_bias unseen
+     - The ripple bench also runs at 2.7 GHz with the LO skewed to the largest duty
+       error allowed, and the duty error is held over mismatch samples.
+     - ripple_bias (ripple, 1 GHz and 2.7 GHz skewed) and duty_error (lo2g7, mismatch
+       samples at typical).
+   * - 11
+     - Nothing checked that the two pairs are driven in opposite phase. With the C_c of
+       g3 and g4 swapped every row passed while the mixer lost its conversion gain.
+     - hides a wiring fault
+     - The swing figure is zero unless g1 - g2 and g4 - g3 have the same sign in the
+       middle of every half period.
+     - lo_swing (lo2g7) at every corner. ``tests/test_post.py`` runs the swapped case.
