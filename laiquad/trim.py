@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laiquad import model
+from laiquad import measure, model
 
 ROOT = Path.cwd()
 GATES = ["v(g1)", "v(g2)", "v(g3)", "v(g4)"]
@@ -110,7 +110,7 @@ def read_values(path):
 def run(env, name, control):
     folder = env["folder"]
     (folder / f"{name}.sp").write_text(deck(env, reference(env["vdd"]) + control))
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     failed = result.returncode != 0 or re.search(r"(?i)error|simulation interrupted|timestep too small", result.stdout + result.stderr)
     if failed:
@@ -193,33 +193,16 @@ def lo_running(env, codes):
 
     averages = {}
     for name in cases:
-        path = env["folder"] / f"{name}.txt"
-        table = read_table(path)
-        time = table["time"]
-        whole = int(np.floor((time[-1] - time[0]) * LO_FREQUENCY + 1e-6))
-        if whole < 4:
-            raise TrimError(f"{name}.txt holds {whole} LO periods, fewer than 4")
-        window = time <= time[0] + whole * period
-        drains = [np.trapezoid(table[drain][window], time[window]) / (whole * period) for drain in DRAINS]
+        table = measure.read_table(env["folder"] / f"{name}.txt", ["time"] + DRAINS)
+        drains = []
+        for drain in DRAINS:
+            _, average = measure.period_average(table["time"], table[drain], period)
+            if len(average) < 4:
+                raise TrimError(f"{name}.txt holds {len(average)} LO periods, fewer than 4")
+            drains.append(np.mean(average))
         averages[name] = np.array(pair_currents(drains))
     sensitivity = np.column_stack([averages["run_a"] - averages["run_0"], averages["run_b"] - averages["run_0"]])
     return np.linalg.solve(sensitivity, averages["run_0"])
-
-
-def read_table(path):
-    if not path.exists():
-        raise TrimError(f"{path.name} was not written")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    try:
-        data = np.array([[float(cell) for cell in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError:
-        raise TrimError(f"{path.name} holds a cell that is no number") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or len(data) < 10:
-        raise TrimError(f"{path.name} is not a table of {len(header)} columns")
-    columns = {name: data[:, index] for index, name in enumerate(header)}
-    columns["time"] = data[:, 0]
-    return columns
 
 
 def same_draw():
@@ -280,6 +263,6 @@ runs = []
 if __name__ == "__main__":
     try:
         main()
-    except (TrimError, ValueError, np.linalg.LinAlgError) as error:
+    except (TrimError, measure.MeasureError, ValueError, np.linalg.LinAlgError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         sys.exit(1)
