@@ -25,6 +25,8 @@ CODES = 128
 UNTRIMMED_CODE = 54
 
 SUPPLY_GOOD = 1.08
+# a supply set to exactly 1.08 V meets the threshold only at the end of its ramp, so the crossing is taken 1 uV below it
+SUPPLY_MARGIN = 1e-6
 SETTLE_TOLERANCE = 0.5e-3
 SETTLED_TAIL = 0.5e-6
 
@@ -63,7 +65,7 @@ def trimsweep(folder):
 def powerup(folder):
     table = read_table(folder / "powerup.txt", ("time", "v(vdd)") + GATES)
     t = table["time"]
-    supply_up = crossings(t, table["v(vdd)"] - SUPPLY_GOOD, rising=True)
+    supply_up = crossings(t, table["v(vdd)"] - (SUPPLY_GOOD - SUPPLY_MARGIN), rising=True)
     if len(supply_up) == 0:
         raise MeasureError(f"powerup.txt: v(vdd) never reaches {SUPPLY_GOOD} V")
 

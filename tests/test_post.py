@@ -177,6 +177,15 @@ def test_powerup_latest_gate(tmp_path, taus):
     assert figures["settle_us"] == pytest.approx(powerup_settle(0.2e-6) * 1e6, rel=2e-3)
 
 
+def test_powerup_supply_exactly_at_threshold(tmp_path):
+    columns = powerup_columns((0.2e-6,) * 4)
+    columns["v(vdd)"] = 1.08 * np.clip(columns["time"] / 1e-6, 0, 1)
+    write_table(tmp_path / "powerup.txt", columns)
+    code, figures = post("powerup", tmp_path)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(0.2 * math.log(0.4 / 0.5e-3), rel=2e-3)
+
+
 def test_powerup_record_too_short(tmp_path):
     write_table(tmp_path / "powerup.txt", powerup_columns((0.3e-6,) * 4, stop=3.2e-6))
     assert_fails("powerup", tmp_path)

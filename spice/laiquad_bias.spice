@@ -1,0 +1,53 @@
+.subckt laiquad_bias vdd vss nbias isink1 isink2 isink3 isink4
+
+* beta multiplier core, k = 4
+* xp2 is drawn at half the length of xp1 with the same w/l, which halves the load on pg
+* and keeps the core's slow pole short. xp1 sets the current density the generator diodes copy.
+xp1 pg pg vdd vdd sg13_lv_pmos w=18.75u l=5.5u ng=19
+xp2 ng pg ps ps sg13_lv_pmos w=37.5u l=2.75u ng=38
+xrs vdd ps vss rsil w=0.5u l=683u
+xn1 pg ng vss vss sg13_lv_nmos w=4u l=4u ng=1
+xn2 ng ng vss vss sg13_lv_nmos w=4u l=4u ng=1
+
+* start-up
+* run is held low at power-up by xcr and xsl, so xsi injects into ng until the core's own
+* current (through xsx) lifts run and the latch opens xsl. Once running, no start-up device
+* conducts. xs1 conducts only far below the operating point and keeps the core on in dc.
+xsi ng run vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
+xsx run pg vdd vdd sg13_lv_pmos w=4u l=5.5u ng=1
+xsl run stop vss vss sg13_lv_nmos w=0.15u l=20u ng=1
+xsp stop run vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+xsn stop run vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
+xcr run vss cap_cmim w=5u l=5u
+xcs stop vdd cap_cmim w=5u l=5u
+xs1 pg pg ng vss sg13_lv_nmos w=0.15u l=2u ng=1
+
+* cml tail reference, 20 uA
+xp3 nbias pg vdd vdd sg13_lv_pmos w=9.375u l=2.75u ng=9
+xnb nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1
+
+* sink reference
+* a branch of its own, so the filter below stays outside the core loop
+xp4 nsink pg vdd vdd sg13_lv_pmos w=18.75u l=5.5u ng=19
+xn3 nsink nsink vss vss sg13_lv_nmos w=4u l=4u ng=1
+
+* sink gate filter
+xrf nsink ngf vss rhigh w=0.5u l=10.5u
+xcf ngf vss cap_cmim w=26u l=26u
+
+* generator sinks, 40 uA each
+xk1 isink1 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2
+xk2 isink2 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2
+xk3 isink3 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2
+xk4 isink4 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2
+
+* estimated wire loads
+cwpg pg vss 5f
+cwng ng vss 5f
+cwnsink nsink vss 5f
+cwngf ngf vss 5f
+cwnbias nbias vss 10f
+cwrun run vss 2f
+cwstop stop vss 2f
+
+.ends laiquad_bias
