@@ -1,0 +1,80 @@
+.subckt laiquad_gate_drive vdd vss outp outn vb1 vb2 vb3 vb4 g1 g2 g3 g4
+
+* trip point replica
+xrepn trip trip vss vss sg13_lv_nmos w=4u l=0.13u ; half of a chain stage, same fingers, about 0.1 mA
+xrepp trip trip vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; same 1.5 ratio as the chains
+cwtrip trip vss 5f ; estimated wire
+
+* chain for g1 and g4
+* three inversions, so the chain that follows lo_p takes outn
+xcinp inp outn cap_cmim w=10u l=10u ; 150 fF, about 0.75 of the buffer swing reaches inp
+xrbp trip inp vss rhigh w=0.5u l=3u ; 10 kohm, 2 ns with C_in, so the input is back at trip within a few ns of the lo starting
+xn1p a1p inp vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; at trip, only large-signal gain is left at 2.7 GHz and ss_cold
+xp1p a1p inp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; ratio 1.5 for equal large-signal rise and fall at ss_cold
+xn2p a2p a1p vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; fan-out 1, lowest delay per unit of gain
+xp2p a2p a1p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xn3p drvp a2p vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; drives two C_c, about 0.3 pF with the bottom plates
+xp3p drvp a2p vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+
+* chain for g2 and g3
+xcinn inn outp cap_cmim w=10u l=10u
+xrbn trip inn vss rhigh w=0.5u l=3u
+xn1n a1n inn vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xp1n a1n inn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xn2n a2n a1n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xp2n a2n a1n vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xn3n drvn a2n vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xp3n drvn a2n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+
+* coupling capacitors
+* bottom plates face the drivers to keep the gates light
+xcc1 g1 drvp cap_cmim w=11.5u l=11.5u ; 200 fF, 0.66 of the drive reaches a 100 fF gate
+xcc4 g4 drvp cap_cmim w=11.5u l=11.5u
+xcc2 g2 drvn cap_cmim w=11.5u l=11.5u
+xcc3 g3 drvn cap_cmim w=11.5u l=11.5u
+
+* gate feeds
+* The lo-period mean of a drive carries the supply ripple times its duty, and reaches the gate
+* through C_c into R_feed plus the feed node. R_feed and C_dec are kept low for that reason,
+* R_feed only as high as the 0.5 GHz droop allows (1.2 ns with C_c and the gate, so a gate
+* keeps about 0.4 of its step at the end of a half period at ff_hot). C_dec is 4 pF, so the feed
+* node is below 4 kohm at 10 MHz.
+xriso1 vb1 f1 vss rhigh w=0.5u l=4.53u ; 15 kohm, 60 ns with C_dec, 91 ns at ss_cold and wcs
+xriso2 vb2 f2 vss rhigh w=0.5u l=4.53u
+xriso3 vb3 f3 vss rhigh w=0.5u l=4.53u
+xriso4 vb4 f4 vss rhigh w=0.5u l=4.53u
+xcdec1 f1 vdd cap_cmim w=51.6u l=51.6u ; 4 pF, returns feed and lo currents to vdd rather than through vb
+xcdec2 f2 vdd cap_cmim w=51.6u l=51.6u
+xcdec3 f3 vdd cap_cmim w=51.6u l=51.6u
+xcdec4 f4 vdd cap_cmim w=51.6u l=51.6u
+xrfeed1 f1 g1 vss rhigh w=1u l=2.6u ; 4 kohm
+xrfeed2 f2 g2 vss rhigh w=1u l=2.6u
+xrfeed3 f3 g3 vss rhigh w=1u l=2.6u
+xrfeed4 f4 g4 vss rhigh w=1u l=2.6u
+
+* estimated bottom-plate loads, 10 % of each cmim
+cbinp outn vss 15f
+cbinn outp vss 15f
+cbdrvp drvp vss 40f
+cbdrvn drvn vss 40f
+cbdec vdd vss 1.6p
+
+* estimated wire loads
+cwinp inp vss 5f
+cwinn inn vss 5f
+cwa1p a1p vss 5f
+cwa1n a1n vss 5f
+cwa2p a2p vss 5f
+cwa2n a2n vss 5f
+cwdrvp drvp vss 5f
+cwdrvn drvn vss 5f
+cwf1 f1 vss 5f
+cwf2 f2 vss 5f
+cwf3 f3 vss 5f
+cwf4 f4 vss 5f
+cwg1 g1 vss 5f
+cwg2 g2 vss 5f
+cwg3 g3 vss 5f
+cwg4 g4 vss 5f
+
+.ends laiquad_gate_drive
