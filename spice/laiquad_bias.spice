@@ -3,43 +3,43 @@
 * beta multiplier core, k = 4
 * xp2 is drawn at half the length of xp1 with the same w/l, which halves the load on pg
 * and keeps the core's slow pole short. xp1 sets the current density the generator diodes copy.
-xp1 pg pg vdd vdd sg13_lv_pmos w=18.75u l=5.5u ng=19
-xp2 ng pg ps ps sg13_lv_pmos w=37.5u l=2.75u ng=38
-xrs vdd ps vss rsil w=0.5u l=683u
-xn1 pg ng vss vss sg13_lv_nmos w=4u l=4u ng=1
-xn2 ng ng vss vss sg13_lv_nmos w=4u l=4u ng=1
+xp1 pg pg vdd vdd sg13_lv_pmos w=18.75u l=5.5u ng=19 ; 20 uA at 1.07 uA/um, gm/id about 6 (table, l 4), so the diodes copying it sit near 2I/gm 0.33 V
+xp2 ng pg ps ps sg13_lv_pmos w=37.5u l=2.75u ng=38 ; k = 4 in w/l
+xrs vdd ps vss rsil w=0.5u l=683u ; 9.5 kohm sets 20 uA with k = 4, rsil tc +3100 ppm/K against the mobility
+xn1 pg ng vss vss sg13_lv_nmos w=4u l=4u ng=1 ; 5 uA/um, gm/id 5.7 (table, l 4), long for output resistance without a cascode
+xn2 ng ng vss vss sg13_lv_nmos w=4u l=4u ng=1 ; matches xn1
 
 * start-up
 * run is held low at power-up by xcr and xsl, so xsi injects into ng until the core's own
 * current (through xsx) lifts run and the latch opens xsl. Once running, no start-up device
 * conducts. xs1 conducts only far below the operating point and keeps the core on in dc.
-xsi ng run vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1
-xsx run pg vdd vdd sg13_lv_pmos w=4u l=5.5u ng=1
-xsl run stop vss vss sg13_lv_nmos w=0.15u l=20u ng=1
-xsp stop run vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-xsn stop run vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-xcr run vss cap_cmim w=5u l=5u
-xcs stop vdd cap_cmim w=5u l=5u
-xs1 pg pg ng vss sg13_lv_nmos w=0.15u l=2u ng=1
+xsi ng run vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ; injects a few uA while run is low
+xsx run pg vdd vdd sg13_lv_pmos w=4u l=5.5u ng=1 ; copy of the core current, about 4 uA, flips the latch
+xsl run stop vss vss sg13_lv_nmos w=0.15u l=20u ng=1 ; weak pull-down, overpowered by xsx once the core runs
+xsp stop run vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ; minimum inverter
+xsn stop run vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ; minimum inverter
+xcr run vss cap_cmim w=5u l=5u ; 37 fF holds run low while vdd ramps
+xcs stop vdd cap_cmim w=5u l=5u ; 37 fF lifts stop with vdd
+xs1 pg pg ng vss sg13_lv_nmos w=0.15u l=2u ng=1 ; at most 14 nA, removes the zero-current dc solution
 
 * cml tail reference, 20 uA
-xp3 nbias pg vdd vdd sg13_lv_pmos w=9.375u l=2.75u ng=9
-xnb nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1
+xp3 nbias pg vdd vdd sg13_lv_pmos w=9.375u l=2.75u ng=9 ; same w/l as xp1, 20 uA
+xnb nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ; the tail's unit, 10 uA/um, gm/id 7.5 (table, l 1)
 
 * sink reference
 * a branch of its own, so the filter below stays outside the core loop
-xp4 nsink pg vdd vdd sg13_lv_pmos w=18.75u l=5.5u ng=19
-xn3 nsink nsink vss vss sg13_lv_nmos w=4u l=4u ng=1
+xp4 nsink pg vdd vdd sg13_lv_pmos w=18.75u l=5.5u ng=19 ; copy of xp1, 20 uA
+xn3 nsink nsink vss vss sg13_lv_nmos w=4u l=4u ng=1 ; half of a sink
 
 * sink gate filter
-xrf nsink ngf vss rhigh w=0.5u l=10.5u
-xcf ngf vss cap_cmim w=26u l=26u
+xrf nsink ngf vss rhigh w=0.5u l=10.5u ; about 31 kohm, with the diode about 40 ns on xcf at tt, inside the settling budget at ss_cold
+xcf ngf vss cap_cmim w=26u l=26u ; 1 pF
 
 * generator sinks, 40 uA each
-xk1 isink1 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2
-xk2 isink2 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2
-xk3 isink3 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2
-xk4 isink4 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2
+xk1 isink1 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2 ; 40 uA, twice xn3, gds/id 0.13 (table, l 4) sets the ripple that reaches vb
+xk2 isink2 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2 ; as xk1
+xk3 isink3 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2 ; as xk1
+xk4 isink4 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2 ; as xk1
 
 * estimated wire loads
 cwpg pg vss 5f
