@@ -7,14 +7,19 @@ lo2g7: laiquad with the mixer load, lo at 2.7 GHz
 .param lo_freq=2.7g lo_run=1 lo_skew=0
 vdd vdd 0 {vdd}
 
+* The inputs and drives of both chains are preset near their running levels, because a start
+* from the lo-at-rest state pushes the gates for a few ns and leaves the feeds off by mV for
+* several R_iso*C_dec.
+.ic v(xdut.xdrive.inp)={0.49*vdd + 0.29} v(xdut.xdrive.inn)={0.49*vdd - 0.29}
+.ic v(xdut.xdrive.drvp)={0.495*vdd} v(xdut.xdrive.drvn)={0.495*vdd}
+
 .control
 save g1 g2 g3 g4 vdd i(vdd)
 
-* 100 periods, the last 12 kept
-* the gate differential is within a few mV of final after 30 ns, far below what moves swing or duty
+* 80 periods, the last 12 kept
 let period = 1/2.7e9
-let tstop = 100*period
-let tstart = 88*period
+let tstop = 80*period
+let tstart = 68*period
 tran 2p $&tstop $&tstart 5p
 
 * supply power and gate waveforms

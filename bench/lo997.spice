@@ -7,19 +7,26 @@ lo997: laiquad with the mixer load, lo at 997 MHz and 0.5 GHz, then at rest
 .param lo_freq=997meg lo_run=1 lo_skew=0
 vdd vdd 0 {vdd}
 
+* The inputs and drives of both chains are preset near their running levels, because a start
+* from the lo-at-rest state pushes the gates for a few ns and leaves the feeds off by mV for
+* several R_iso*C_dec.
+.ic v(xdut.xdrive.inp)={0.49*vdd + 0.29} v(xdut.xdrive.inn)={0.49*vdd - 0.29}
+.ic v(xdut.xdrive.drvp)={0.495*vdd} v(xdut.xdrive.drvn)={0.495*vdd}
+
 .control
 save g1 g2 g3 g4 vdd i(vdd)
 set wr_singlescale
 set wr_vecnames
 
 * run lengths
-* the feeds settle with R_iso*C_dec, so both runs last 400 ns to bring the gate dc within 0.1 mV of final
+* 300 ns brings each gate dc within about 30 uV of final, as the mixer gate charge still
+* moves the feeds when the lo starts
 let period_997 = 1/997e6
-let tstop_997 = 400*period_997
-let tstart_997 = 388*period_997
+let tstop_997 = 300*period_997
+let tstart_997 = 288*period_997
 let period_500 = 1/0.5e9
-let tstop_500 = 200*period_500
-let tstart_500 = 188*period_500
+let tstop_500 = 150*period_500
+let tstart_500 = 138*period_500
 
 * 997 MHz
 tran 2p $&tstop_997 $&tstart_997 10p

@@ -87,6 +87,27 @@ def period_average(t, v, period):
     return np.array(centres), np.array(averages)
 
 
+def balanced_period_average(t, v, period):
+    t, v = _series(t, v)
+
+    # a square wave whose amplitude drifts leaves drift times a quarter period in a one-period
+    # average, with the sign of the window's phase. a second window half a period earlier reads
+    # it with the other sign, so the mean of the two keeps only the bias under the wave.
+    count = int(math.floor((t[-1] - t[0] - period / 2) / period * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError("record is shorter than one and a half periods")
+    centres, averages = [], []
+    for index in range(count):
+        stop = t[-1] - index * period
+        pair = []
+        for start, end in ((stop - period, stop), (stop - 1.5 * period, stop - period / 2)):
+            times, values = _window(t, v, start, end)
+            pair.append(np.trapezoid(values, times) / period)
+        centres.append(stop - 0.75 * period)
+        averages.append(sum(pair) / 2)
+    return np.array(centres[::-1]), np.array(averages[::-1])
+
+
 def tone_amplitude(t, v, frequency):
     t, v = _series(t, v)
     period = 1 / frequency

@@ -9,6 +9,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np
 
 from laiquad.measure import (
+    balanced_period_average,
     MeasureError,
     crossings,
     duty_cycle,
@@ -133,7 +134,7 @@ def ripple_shift(folder, name, lo_frequency):
     table = read_table(folder / name, ("time",) + GATES)
     amplitudes = []
     for pair in pairs(table):
-        centres, averages = period_average(table["time"], pair, 1 / lo_frequency)
+        centres, averages = balanced_period_average(table["time"], pair, 1 / lo_frequency)
         amplitudes.append(tone_amplitude(centres, averages, RIPPLE_FREQUENCY))
     return max(amplitudes) * 1e3
 

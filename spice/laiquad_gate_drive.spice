@@ -1,24 +1,22 @@
 .subckt laiquad_gate_drive vdd vss outp outn vb1 vb2 vb3 vb4 g1 g2 g3 g4
 
-* trip point replica
-xrepn trip trip vss vss sg13_lv_nmos w=4u l=0.13u ; half of a chain stage, same fingers, about 0.1 mA
-xrepp trip trip vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; same 1.5 ratio as the chains
-cwtrip trip vss 5f ; estimated wire
-
 * chain for g1 and g4
 * three inversions, so the chain that follows lo_p takes outn
+* The first stage is self-biased through R_b rather than set from a replica, because at ss_cold
+* any offset between a replica and the stage grows through the next stages until the last one
+* sticks at a rail.
 xcinp inp outn cap_cmim w=10u l=10u ; 150 fF, about 0.75 of the buffer swing reaches inp
-xrbp trip inp vss rhigh w=0.5u l=3u ; 10 kohm, 2 ns with C_in, so the input is back at trip within a few ns of the lo starting
-xn1p a1p inp vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; at trip, only large-signal gain is left at 2.7 GHz and ss_cold
+xrbp a1p inp vss rhigh w=0.5u l=46.2u ; 150 kohm self-bias, a 70 MHz high-pass with C_in and the stage gain
+xn1p a1p inp vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; at trip, only large-signal gain is left at 2.7 GHz and ss_cold (nmos.csv at 0.59 V: fT 18 GHz at tt)
 xp1p a1p inp vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 ; ratio 1.5 for equal large-signal rise and fall at ss_cold
 xn2p a2p a1p vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; fan-out 1, lowest delay per unit of gain
 xp2p a2p a1p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
-xn3p drvp a2p vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; drives two C_c, about 0.3 pF with the bottom plates
+xn3p drvp a2p vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; drives two C_c, about 0.2 pF with the bottom plates, 12 fF per um of wn (inverter.csv: about 40 ps)
 xp3p drvp a2p vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
 
 * chain for g2 and g3
 xcinn inn outp cap_cmim w=10u l=10u
-xrbn trip inn vss rhigh w=0.5u l=3u
+xrbn a1n inn vss rhigh w=0.5u l=46.2u
 xn1n a1n inn vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 xp1n a1n inn vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xn2n a2n a1n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
@@ -35,10 +33,10 @@ xcc3 g3 drvn cap_cmim w=11.5u l=11.5u
 
 * gate feeds
 * The lo-period mean of a drive carries the supply ripple times its duty, and reaches the gate
-* through C_c into R_feed plus the feed node. R_feed and C_dec are kept low for that reason,
-* R_feed only as high as the 0.5 GHz droop allows (1.2 ns with C_c and the gate, so a gate
-* keeps about 0.4 of its step at the end of a half period at ff_hot). C_dec is 4 pF, so the feed
-* node is below 4 kohm at 10 MHz.
+* through C_c into R_feed in series with the feed node. Both are kept low for that reason.
+* R_feed gives 1.2 ns with C_c and the gate, the shortest that still leaves a pair 0.47 V of
+* drive at the end of a half period at 0.5 GHz, ff_hot. C_dec is 4 pF, so the feed node is
+* about 4 kohm at 10 MHz.
 xriso1 vb1 f1 vss rhigh w=0.5u l=4.53u ; 15 kohm, 60 ns with C_dec, 91 ns at ss_cold and wcs
 xriso2 vb2 f2 vss rhigh w=0.5u l=4.53u
 xriso3 vb3 f3 vss rhigh w=0.5u l=4.53u

@@ -1,9 +1,9 @@
 .subckt laiquad_lo_buffer vdd vss lo_p lo_n nbias outp outn
 
 * input pair
-xm1 mn lo_p tail1 vss sg13_lv_nmos w=40u l=0.13u ng=8 ; wide for a low VGS at the high lo common mode
+xm1 mn lo_p tail1 vss sg13_lv_nmos w=40u l=0.13u ng=8 ; wide for a low VGS at the high lo common mode, 10 uA/um (nmos.csv: vgs 0.55 V, gm/id 12)
 xm2 mp lo_n tail1 vss sg13_lv_nmos w=40u l=0.13u ng=8 ; matches xm1
-xtail1 tail1 nbias vss vss sg13_lv_nmos w=80u l=1u ng=40 ; 40 copies of the 2u/1u bias diode at 20 uA, 0.8 mA
+xtail1 tail1 nbias vss vss sg13_lv_nmos w=80u l=1u ng=40 ; 40 copies of the 2u/1u bias diode at 20 uA, 0.8 mA (nmos.csv: vgs 0.50 V at l=1u)
 xrl1 vdd mn vss rppd w=2u l=3.6u ; 500 ohm, 0.4 V a side, enough to steer the second pair fully
 xrl2 vdd mp vss rppd w=2u l=3.6u ; matches xrl1
 
@@ -11,7 +11,7 @@ xrl2 vdd mp vss rppd w=2u l=3.6u ; matches xrl1
 * A second pair is needed because one pair fed at vdd - 0.15 V swings only about 0.48 V at
 * ss_cold, and an inverter at its trip point there has no small-signal gain left at 2.7 GHz.
 * Its inputs sit 0.2 V lower, so its outputs can swing about 0.7 V.
-xm3 outn mp tail2 vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 0.6 mA a side at balance
+xm3 outn mp tail2 vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 0.6 mA a side at balance, 15 uA/um (nmos.csv: vgs 0.58 V, gm/id 11)
 xm4 outp mn tail2 vss sg13_lv_nmos w=40u l=0.13u ng=8 ; matches xm3
 xtail2 tail2 nbias vss vss sg13_lv_nmos w=120u l=1u ng=60 ; 60 copies of the bias diode, 1.2 mA
 xrl3 vdd outn vss rppd w=2u l=4.6u ; 630 ohm, 0.75 V a side with the full tail

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from laiquad.measure import (
+    balanced_period_average,
     MeasureError,
     balance_point,
     crossings,
@@ -177,6 +178,43 @@ def test_period_average_removes_lo():
 
 
 # tone amplitude
+
+
+def modulated_square(period, bias, start_phase, stop=200e-9, depth=1e-2):
+    t = np.arange(0, stop, period / 200)
+    square = 0.45 * np.tanh(6 * np.sin(2 * math.pi * (t / period + start_phase)))
+    ripple = 2 * math.pi * 10e6 * t
+    return t, square * (1 + depth * np.sin(ripple)) + bias * np.sin(ripple + 0.3)
+
+
+@pytest.mark.parametrize("start_phase", [0.0, 0.25, 0.6])
+def test_balanced_average_ignores_amplitude_drift(start_phase):
+    period = 1 / 2.7e9
+    t, v = modulated_square(period, 0.0, start_phase)
+    centres, averages = balanced_period_average(t, v, period)
+    assert tone_amplitude(centres, averages, 10e6) < 2e-6
+
+
+def test_one_period_average_reads_amplitude_drift():
+    # the case the balanced average exists for: a plain period average reads tens of uV here
+    period = 1 / 2.7e9
+    t, v = modulated_square(period, 0.0, 0.0)
+    centres, averages = period_average(t, v, period)
+    assert tone_amplitude(centres, averages, 10e6) > 20e-6
+
+
+@pytest.mark.parametrize("bias", [50e-6, 100e-6])
+def test_balanced_average_keeps_bias_tone(bias):
+    period = 1 / 2.7e9
+    t, v = modulated_square(period, bias, 0.25)
+    centres, averages = balanced_period_average(t, v, period)
+    assert tone_amplitude(centres, averages, 10e6) == pytest.approx(bias, rel=0.02)
+
+
+def test_balanced_average_short_record():
+    t = np.linspace(0, 1.4e-9, 100)
+    with pytest.raises(MeasureError):
+        balanced_period_average(t, np.sin(t), 1e-9)
 
 
 @pytest.mark.parametrize("phase", [0.0, 0.7, math.pi / 2])
