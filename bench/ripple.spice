@@ -8,11 +8,7 @@ ripple: laiquad with the mixer load, 10 mV 10 MHz on vdd, pairs at codes 0 and 1
 .param lo_freq=1g lo_run=1 lo_skew=0
 vdd vdd 0 sin({vdd} 10m 10meg)
 
-* The inputs and drives of both chains are preset near their running levels, because a start
-* from the lo-at-rest state pushes the gates for a few ns and leaves the feeds off by mV for
-* several R_iso*C_dec.
-.ic v(xdut.xdrive.inp)={0.49*vdd + 0.29} v(xdut.xdrive.inn)={0.49*vdd - 0.29}
-.ic v(xdut.xdrive.drvp)={0.495*vdd} v(xdut.xdrive.drvn)={0.495*vdd}
+.include bench/running_start.spice
 
 .control
 save g1 g2 g3 g4 vdd i(vdd)

@@ -22,8 +22,8 @@ CHARACTERISATION_CODES = [0] + [1 << bit for bit in range(model.BITS)] + [127, 6
 BALANCE_STEP = 4
 REFINEMENTS = 2
 LO_FREQUENCY = 1e9
-LO_SETTLE = 20e-9
-LO_RECORD = 10e-9
+LO_SETTLE = 50e-9
+LO_RECORD = 6e-9
 NUMBER = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
@@ -54,6 +54,7 @@ def deck(env, control):
         f".include {ROOT / 'bench/mixer_load.spice'}",
         ".param code1=54 code2=54 code3=54 code4=54 lo_freq=1g lo_run=0 lo_skew=0",
         f".include {ROOT / 'bench/harness.spice'}",
+        f".include {ROOT / 'bench/running_start.spice'}",
         "vdd vdd 0 {vdd}",
         ".control",
         *control,

@@ -5,3 +5,43 @@ Each entry is a failure met while building the driver, with its cause and the fi
 ## LO skew that cancelled itself
 
 The first bench harness widened lo_p's high pulse and narrowed lo_n's low pulse by the same skew, meaning to move the duty of the differential LO. The falling zero crossing lies halfway between the two legs' edges, so the two shifts cancelled and the duty stayed at 50 %. The fix widens lo_p's pulse alone by twice the skew, which delays the falling crossing by the skew (duty 0.5 + lo_skew/period).
+
+## Gate swing of an inverter chain biased at its trip point
+
+The first chain drove 0.12 V of differential swing at tt, because an inverter held at its trip point has little small-signal gain left at 2.7 GHz. The stages were enlarged with a fan-out of one at the front, so that the chain works on large-signal gain.
+
+## Buffer swing at ss_cold
+
+At 1.08 V and −20 °C one CML pair with its input at vdd − 0.15 V swung about 0.48 V a side, which did not switch an inverter whose unity-gain frequency there is near 2.7 GHz. A second CML pair was added (1.2 mA, 630 Ω loads), raising the swing to about 0.75 V a side.
+
+## DC-coupled chain stuck at a rail
+
+With the real bias at ss_cold the swing fell to between 0.03 and 0.21 V. The first stage sat at a replica's trip point, but its mean output lay 50 to 100 mV off the next stage's trip point, and the later stages amplified that until the last stage stuck at a rail. The first stage is now biased at its own trip point through a 150 kΩ rhigh from its output, and the replica is gone. Moving the AC coupling to the second stage was tried and lost too much swing.
+
+## Feed node not an AC ground at 10 MHz
+
+The ripple of the pair bias at 2.7 GHz with a skewed duty read 144 µV. The feed node's 1.5 to 2 pF C_dec is 8 to 10 kΩ at 10 MHz, not the AC ground the feed budget assumed, so the drive's ripple times its duty error reached the gate. C_c went from 300 to 200 fF, R_feed from 4.6 to 4 kΩ, C_dec from 1.5 to 4 pF and R_iso from 40 to 15 kΩ.
+
+## Ripple figure read the LO's amplitude drift
+
+The first ripple figure averaged each pair's gate differential over single LO periods. The differential is a square wave of about 0.9 V whose amplitude follows the supply, and a one-period window leaves the drift rate times a quarter period in its average, with a sign set by where the window starts. That read 0.189 mV at tt where the 10 MHz content of the bias was 77 µV. The figure now averages two windows half a period apart, which cancels that term (balanced_period_average, tested on a modulated square wave with and without a bias tone).
+
+## Running offset read the LO start-up
+
+The trim bench's offset with the LO running read 8 to 51 mV at tt. Its transient started from the LO-at-rest state, so the coupling capacitors dumped their charge into the 4 pF feed nodes when the LO started, and the feeds were still recovering with R_iso C_dec (60 ns) during the 20 to 30 ns record. The transient now starts from the chains' running levels (bench/running_start.spice) and records from 50 to 56 ns, which reads 1.1 to 5.9 mV on the same eight samples.
+
+## Slow bias settling through the sink filter
+
+With the sink gate filter hung on the core's own gate node, the filter sat inside the beta-multiplier loop and left a 0.2 µs tail, so settling at ss_cold took 1.67 µs against 2 µs. The sinks now have their own reference branch feeding the filter, and ss_cold settles in 0.96 µs.
+
+## Trim step that moved with the corner
+
+With wide diode fingers and narrow unit fingers, the narrow-width effect made the effective ratio x differ by 1.14 to 1.59 times between corners. The diode is now built from the same 0.15 µm fingers as the trim bits, so x is 1/250 at every corner.
+
+## Mixer load current sources in triode
+
+The first bench load fed its folding nodes from PMOS sources with 0.17 V across them against a saturation voltage of 0.39 V, and its fixed bias voltages let the switch current run from 0.06 mA at ss_cold to 1.3 mA at ff_hot. The sources were made wider and shorter and both bias voltages now come from ideal currents through mirrors.
+
+## Switch gate capacitance read with the outputs swinging
+
+Driving only g1 and g2 read 192 fF a gate, because the load's output swing multiplied the gate-drain capacitance. The gate capacitance is now read with all four gates in LO phase, which keeps the outputs quiet, and the switches were cut from 100 to 88 µm for 100 fF.
