@@ -23,7 +23,7 @@ trim: venv
 signoff: venv
 	signoff run $(CONFIG)
 
-ci: test signoff
+ci: tables test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -4,7 +4,15 @@ Design review
 The plan of the driver was reviewed before any circuit existed, by working concrete
 cases through it at the worst corner. Each fault below was shown by hand calculation
 and the plan was changed. A second reading of the plan added cases 10 and 11. No limit
-was eased for any of them. "Covered by" names the row, bench or test that now holds
+was eased for any of them.
+
+The first cut departs from the plan in four places. The LO buffer is two CML pairs
+(0.8 and 1.2 mA) because one pair swung 0.48 V a side at ss_cold. Each chain's first
+stage is biased at its own trip point through 150 kOhm from its output, and the shared
+replica is gone. The gate feeds use C_c 200 fF, R_iso 15 kOhm, C_dec 4 pF and R_feed
+4 kOhm. The generator sinks take their gate from a reference branch of their own, outside
+the core loop. These changes were reviewed again by simulating cases at ss_cold, which
+gave cases 12 to 14. "Covered by" names the row, bench or test that now holds
 the case; where the part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -104,3 +112,29 @@ the case; where the part is not built yet, the case stands in ``signoff/pending`
      - The swing figure is zero unless g1 - g2 and g4 - g3 have the same sign in the
        middle of every half period.
      - lo_swing (lo2g7) at every corner. ``tests/test_post.py`` runs the swapped case.
+   * - 12
+     - At ss_cold, 2.7 GHz and the skewed LO, pair A's bias moves 2.53 mV at 10 MHz. The
+       chains turn VDD ripple into a change of their drive duty (each chain's output,
+       averaged over an LO period, moves 77 to 106 mV) and C_c passes about 0.08 of the
+       difference between the chains to the gates. Without the skew it is 113 uV.
+     - breaks ripple_bias at ss_cold
+     - None yet. The chains' duty must stop following VDD at ss_cold (more gain, so the
+       drive is a clean rail-to-rail square), then C_dec and R_feed are sized again.
+     - ripple_bias (ripple) at every corner. The miss stands in ``signoff/pending`` with
+       its figure.
+   * - 13
+     - The ripple record at ss_cold still holds the gates' start-up settling (about 120 ns),
+       which a plain tone fit read as 110 uV of ripple against 9 uV once the drift is fitted.
+     - weakens verification
+     - The tone fit carries the second and third harmonics and a cubic in time.
+     - ``tests/test_measure.py::test_tone_amplitude_beside_settling``.
+   * - 14
+     - The LO skew of 5.5 ps gives the buffer output 52 % duty at ss_cold, but the
+       self-biased first stage pulls the pair duty at the gates back to within 0.51 % of
+       50 %, a third of the 1.5 % that duty_error allows under mismatch.
+     - weakens verification
+     - None yet. The skew must be set by the pair duty measured at the gates at each
+       corner.
+     - Listed in ``signoff/pending``. At typical the skewed run puts the pair duty at
+       48.8 %, and duty_error reads at most 0.39 % over eight samples, so there the skewed
+       run covers the mismatch.

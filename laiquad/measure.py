@@ -119,8 +119,15 @@ def tone_amplitude(t, v, frequency):
     weights = np.zeros_like(times)
     weights[:-1] += steps / 2
     weights[1:] += steps / 2
+    # the tone's second and third harmonics and a cubic in time share the fit, so that neither
+    # the ripple's own harmonics nor what is left of a slow settling are read as the tone
     phase = 2 * math.pi * frequency * (times - times[0])
-    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    span = (times - times[0]) / (times[-1] - times[0]) - 0.5
+    columns = [np.sin(phase), np.cos(phase)]
+    for harmonic in (2, 3):
+        columns += [np.sin(harmonic * phase), np.cos(harmonic * phase)]
+    columns += [span**power for power in range(4)]
+    basis = np.column_stack(columns)
     root = np.sqrt(weights)[:, None]
     solution, *_ = np.linalg.lstsq(basis * root, values * root[:, 0], rcond=None)
     return float(math.hypot(solution[0], solution[1]))

@@ -226,6 +226,16 @@ def test_tone_amplitude(phase):
     assert tone_amplitude(t, v, frequency) != pytest.approx(4e-4, rel=0.1)
 
 
+@pytest.mark.parametrize("tau", [120e-9, -120e-9, 60e-9])
+def test_tone_amplitude_beside_settling(tau):
+    # a gate still settling with 120 ns over a two-period record, as at ss_cold, under a 20 uV tone
+    frequency = 10e6
+    t = np.linspace(200e-9, 400e-9, 8001)
+    tail = 1.3e-3 * np.exp(-(t - 200e-9) / abs(tau)) * np.sign(tau)
+    v = tail + 20e-6 * np.sin(2 * math.pi * frequency * t + 0.3)
+    assert tone_amplitude(t, v, frequency) == pytest.approx(20e-6, abs=4e-6)
+
+
 def test_tone_amplitude_short_record():
     t = np.linspace(0, 80e-9, 800)
     with pytest.raises(MeasureError):

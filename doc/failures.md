@@ -45,3 +45,7 @@ The first bench load fed its folding nodes from PMOS sources with 0.17 V across 
 ## Switch gate capacitance read with the outputs swinging
 
 Driving only g1 and g2 read 192 fF a gate, because the load's output swing multiplied the gate-drain capacitance. The gate capacitance is now read with all four gates in LO phase, which keeps the outputs quiet, and the switches were cut from 100 to 88 µm for 100 fF.
+
+## Ripple tone read the settling
+
+At ss_cold the two-period ripple record still holds the gates' start-up settling (about 120 ns), and the tone fit of sine, cosine and offset read 110 µV where the ripple was 9 µV. The fit now carries the tone's second and third harmonics and a cubic in time.
