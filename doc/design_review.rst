@@ -31,8 +31,9 @@ the case; where the part is not built yet, the case stands in ``signoff/pending`
      - breaks trim_step
      - PMOS core with rsil, generator diodes at the core's L and current density, so
        2I/gm follows 1/(beta_p R). Unit trim width x of about 0.004.
-     - trim_range, trim_step and trim_monotonic (trimsweep) at every corner. The run at
-       the crossings is not done yet and is listed in ``signoff/pending``.
+     - trim_range, trim_step and trim_monotonic (trimsweep) at every corner. trimsweep
+       ran once at the three crossings from a scratch configuration and met the rows there.
+       Keeping the crossings as rows is listed in ``signoff/pending``.
    * - 2
      - VDD ripple at codes 0 and 127 moves pair A's differential bias by about 0.12 mV,
        because the gate feed current flows through generator impedances that differ by
