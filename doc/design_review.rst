@@ -125,10 +125,12 @@ the case; where the part is not built yet, the case stands in ``signoff/pending`
        its figure.
    * - 13
      - The ripple record at ss_cold still holds the gates' start-up settling (about 120 ns),
-       which a plain tone fit read as 110 uV of ripple against 9 uV once the drift is fitted.
+       which a plain tone fit read as 110 uV of ripple against 9 to 28 uV once the drift is
+       fitted.
      - weakens verification
      - The tone fit carries the second and third harmonics and a cubic in time.
-     - ``tests/test_measure.py::test_tone_amplitude_beside_settling``.
+     - ``tests/test_measure.py::test_tone_amplitude_beside_settling`` and
+       ``tests/test_post.py::test_ripple_two_period_record``.
    * - 14
      - The LO skew of 5.5 ps gives the buffer output 52 % duty at ss_cold, but the
        self-biased first stage pulls the pair duty at the gates back to within 0.51 % of

@@ -5,6 +5,9 @@ from pathlib import Path
 import numpy as np
 
 
+TONE_PERIODS = 1.5
+
+
 class MeasureError(ValueError):
     pass
 
@@ -110,9 +113,11 @@ def balanced_period_average(t, v, period):
 
 def tone_amplitude(t, v, frequency):
     t, v = _series(t, v)
-    period = 1 / frequency
-    windows = _whole_periods(t, period)
-    times, values = _window(t, v, windows[0][0], windows[-1][1])
+
+    # the fit below separates the tone from a cubic drift only over more than one period of it
+    if (t[-1] - t[0]) * frequency < TONE_PERIODS:
+        raise MeasureError(f"record is shorter than {TONE_PERIODS} periods of the tone")
+    times, values = t, v
 
     # trapezoid weights make the fit an integral over the window, so uneven time steps carry no extra weight
     steps = np.diff(times)

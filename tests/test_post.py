@@ -332,6 +332,18 @@ def test_ripple_worst(tmp_path, order):
     assert figures["bias_shift_mv"] == pytest.approx(max(expected_1g, expected_2g7), rel=2e-3)
 
 
+def test_ripple_two_period_record(tmp_path):
+    # the decks record two ripple periods, whose balanced averages span a little less than that
+    first = (60e-6, 0, 0, 20e-6)
+    second = (0, -30e-6, 45e-6, 0)
+    write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, first, stop=200e-9))
+    write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, second, stop=200e-9))
+    code, figures = post("ripple", tmp_path)
+    assert code == 0
+    assert figures["bias_shift_1g_mv"] == pytest.approx(60e-3, rel=2e-3)
+    assert figures["bias_shift_2g7_mv"] == pytest.approx(45e-3, rel=2e-3)
+
+
 def test_ripple_too_short(tmp_path):
     write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, (50e-6, 0, 0, 0), stop=90e-9))
     write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, (50e-6, 0, 0, 0)))

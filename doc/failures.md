@@ -48,4 +48,8 @@ Driving only g1 and g2 read 192 fF a gate, because the load's output swing multi
 
 ## Ripple tone read the settling
 
-At ss_cold the two-period ripple record still holds the gates' start-up settling (about 120 ns), and the tone fit of sine, cosine and offset read 110 µV where the ripple was 9 µV. The fit now carries the tone's second and third harmonics and a cubic in time.
+At ss_cold the two-period ripple record still holds the gates' start-up settling (about 120 ns), and the tone fit of sine, cosine and offset read 110 µV where a fit that allows for the drift reads 9 to 28 µV. The fit now carries the tone's second and third harmonics and a cubic in time.
+
+## Drift fit over a single ripple period
+
+The first version of that fit kept only whole ripple periods of the record. The balanced averages of a two-period record span a little less than two periods, so one period was left, over which a cubic and the tone are hard to tell apart, and the whole run read 0.75 mV at tt where the ripple was 80 µV. The fit now spans the whole record and refuses one shorter than 1.5 periods of the tone.
