@@ -12,7 +12,9 @@ stage is biased at its own trip point through 150 kOhm from its output, and the 
 replica is gone. The gate feeds use C_c 200 fF, R_iso 15 kOhm, C_dec 4 pF and R_feed
 4 kOhm. The generator sinks take their gate from a reference branch of their own, outside
 the core loop. These changes were reviewed again by simulating cases at ss_cold, which
-gave cases 12 to 14. "Covered by" names the row, bench or test that now holds
+gave cases 12 to 14. Their figures come from those ss_cold simulations of the project's
+own decks, and the typical figures of case 14 from ``signoff sim`` runs of ripple and lo2g7
+at tt. The whole run quoted in the README reads 2.58 mV for case 12. "Covered by" names the row, bench or test that now holds
 the case; where the part is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
