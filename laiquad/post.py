@@ -9,8 +9,8 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 import numpy as np
 
 from laiquad.measure import (
-    balanced_period_average,
     MeasureError,
+    balanced_period_average,
     crossings,
     duty_cycle,
     opposite_phase,
@@ -20,10 +20,9 @@ from laiquad.measure import (
     swing,
     tone_amplitude,
 )
+from laiquad.model import CODES, UNTRIMMED
 
 GATES = ("v(g1)", "v(g2)", "v(g3)", "v(g4)")
-CODES = 128
-UNTRIMMED_CODE = 54
 
 SUPPLY_GOOD = 1.08
 # a supply set to exactly 1.08 V meets the threshold only at the end of its ramp, so the crossing is taken 1 uV below it
@@ -45,7 +44,7 @@ def trimsweep(folder):
     table = read_table(folder / "trimsweep.txt", ("code",) + GATES)
     codes = np.rint(table["code"])
     if np.any(np.abs(table["code"] - codes) > 1e-6) or not np.array_equal(
-        np.sort(codes), np.arange(CODES)
+        np.sort(codes), CODES
     ):
         raise MeasureError("trimsweep.txt must hold each code 0 to 127 exactly once")
     order = np.argsort(codes)
@@ -53,7 +52,7 @@ def trimsweep(folder):
     ranges, steps = [], []
     for gate in GATES:
         bias = table[gate][order]
-        ranges.append(min(bias[UNTRIMMED_CODE] - bias[0], bias[-1] - bias[UNTRIMMED_CODE]))
+        ranges.append(min(bias[UNTRIMMED] - bias[0], bias[-1] - bias[UNTRIMMED]))
         steps.append(np.diff(bias))
     steps = np.concatenate(steps)
     return {

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the driver, with its cause and the fix.
+Each entry is a failure met while building the driver, with its cause and the fix. The figures are from schematic simulations: `signoff sim` runs of the project's benches and scratch decks of single blocks made while each block was designed, at the corner named, except the two ripple-fit entries, whose 0.75 mV and 80 µV come from the whole CI runs on commits 859c643 and 12066a2.
 
 ## LO skew that cancelled itself
 
