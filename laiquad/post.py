@@ -23,6 +23,7 @@ from laiquad.measure import (
 from laiquad.model import CODES, UNTRIMMED
 
 GATES = ("v(g1)", "v(g2)", "v(g3)", "v(g4)")
+QUAD = ("headroom_a", "headroom_b", "quad_current")
 
 SUPPLY_GOOD = 1.08
 # a supply set to exactly 1.08 V meets the threshold only at the end of its ramp, so the crossing is taken 1 uV below it
@@ -41,7 +42,7 @@ def pairs(table):
 
 
 def trimsweep(folder):
-    table = read_table(folder / "trimsweep.txt", ("code",) + GATES)
+    table = read_table(folder / "trimsweep.txt", ("code",) + GATES + QUAD)
     codes = np.rint(table["code"])
     if np.any(np.abs(table["code"] - codes) > 1e-6) or not np.array_equal(
         np.sort(codes), CODES
@@ -55,10 +56,17 @@ def trimsweep(folder):
         ranges.append(min(bias[UNTRIMMED] - bias[0], bias[-1] - bias[UNTRIMMED]))
         steps.append(np.diff(bias))
     steps = np.concatenate(steps)
+
+    current = table["quad_current"][order]
+    if not current[UNTRIMMED] > 0:
+        raise MeasureError("trimsweep.txt: the quad carries no current at the untrimmed code")
+    headroom = np.minimum(table["headroom_a"], table["headroom_b"])
     return {
         "range_mv": min(ranges) * 1e3,
         "step_max_mv": steps.max() * 1e3,
         "step_min_mv": steps.min() * 1e3,
+        "headroom_min_mv": headroom.min() * 1e3,
+        "quad_current_change_pct": (current.max() - current.min()) / current[UNTRIMMED] * 100,
     }
 
 

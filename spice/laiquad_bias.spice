@@ -1,4 +1,4 @@
-.subckt laiquad_bias vdd vss nbias isink1 isink2 isink3 isink4
+.subckt laiquad_bias vdd vss nbias vd1 vd2 vd3 vd4 vb1 vb2 vb3 vb4
 
 * beta multiplier core, k = 4
 * xp2 is drawn at half the length of xp1 with the same w/l, which halves the load on pg
@@ -29,23 +29,37 @@ xnb nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ; the tail's unit, 10 uA/um,
 * sink reference
 * a branch of its own, so the filter below stays outside the core loop
 xp4 nsink pg vdd vdd sg13_lv_pmos w=18.75u l=5.5u ng=19 ; copy of xp1, 20 uA
-xn3 nsink nsink vss vss sg13_lv_nmos w=4u l=4u ng=1 ; half of a sink
+xn3 nsink nsink vss vss sg13_lv_nmos w=32u l=4u ng=8 ; half of a sink
 
 * sink gate filter
-xrf nsink ngf vss rhigh w=0.5u l=10.5u ; about 31 kohm, with the diode about 40 ns on xcf at tt, inside the settling budget at ss_cold
-xcf ngf vss cap_cmim w=26u l=26u ; 1 pF
+* the sink gates themselves are the filter capacitor, about 11 pF
+xrf nsink ngf vss rhigh w=0.5u l=2u ; about 6.5 kohm, 75 ns with the sink gates at tt, keeps settling inside 2 us at ss_cold
 
 * generator sinks, 40 uA each
-xk1 isink1 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2 ; 40 uA, twice xn3, gds/id 0.13 (table, l 4) sets the ripple that reaches vb
-xk2 isink2 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2 ; as xk1
-xk3 isink3 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2 ; as xk1
-xk4 isink4 ngf vss vss sg13_lv_nmos w=8u l=4u ng=2 ; as xk1
+* the gates sit about 0.23 V above vss at ss_cold, so the sinks run near weak inversion for a
+* low saturation voltage and trade some output conductance for it
+xk1 vb1 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; 40 uA, twice xn3, vdsat 0.16 V at ss_cold (0.22 V at ss_hot)
+xk2 vb2 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; as xk1
+xk3 vb3 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; as xk1
+xk4 vb4 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; as xk1
+
+* gate bias level shift
+* the sink current through rsil drops each gate bias below its diode, so the quad's folding
+* sources keep their saturation headroom. rsil makes the drop follow 1/(beta_p R) like the trim law.
+xls1 vd1 vb1 vss rsil w=0.5u l=500u ; 6.9 kohm, about 0.26 V at tt and 0.2 V at ss_cold
+xls2 vd2 vb2 vss rsil w=0.5u l=500u ; as xls1
+xls3 vd3 vb3 vss rsil w=0.5u l=500u ; as xls1
+xls4 vd4 vb4 vss rsil w=0.5u l=500u ; as xls1
 
 * estimated wire loads
 cwpg pg vss 5f
 cwng ng vss 5f
 cwnsink nsink vss 5f
 cwngf ngf vss 5f
+cwvd1 vd1 vss 5f
+cwvd2 vd2 vss 5f
+cwvd3 vd3 vss 5f
+cwvd4 vd4 vss 5f
 cwnbias nbias vss 10f
 cwrun run vss 2f
 cwstop stop vss 2f

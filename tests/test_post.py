@@ -91,6 +91,9 @@ def trim_columns(slopes, below=None):
         low = slope if below is None or gate != "v(g2)" else below
         steps = np.where(codes[1:] <= 54, low, slope)
         columns[gate] = 0.45 + np.concatenate([[0], np.cumsum(steps)]) * 1e-3
+    columns["headroom_a"] = np.full(128, 0.12)
+    columns["headroom_b"] = np.full(128, 0.12)
+    columns["quad_current"] = np.full(128, 2e-3)
     return columns
 
 
@@ -140,6 +143,45 @@ def test_trimsweep_missing_column(tmp_path):
     del columns["v(g3)"]
     write_table(tmp_path / "trimsweep.txt", columns)
     assert_fails("trimsweep", tmp_path)
+
+
+@pytest.mark.parametrize("low", ["headroom_a", "headroom_b"])
+def test_trimsweep_headroom_takes_the_lower_source(tmp_path, low):
+    columns = trim_columns((0.5, 0.6, 0.7, 0.8))
+    columns[low] = 0.1 - codes_scaled(0.04)
+    write_table(tmp_path / "trimsweep.txt", columns)
+    code, figures = post("trimsweep", tmp_path)
+    assert code == 0
+    assert figures["headroom_min_mv"] == pytest.approx(60, rel=1e-6)
+
+
+def test_trimsweep_quad_current_change(tmp_path):
+    columns = trim_columns((0.5, 0.6, 0.7, 0.8))
+    columns["quad_current"] = 2e-3 - codes_scaled(0.1e-3)
+    rows = np.random.default_rng(5).permutation(128)
+    write_table(tmp_path / "trimsweep.txt", {name: values[rows] for name, values in columns.items()})
+    code, figures = post("trimsweep", tmp_path)
+    assert code == 0
+    untrimmed = 2e-3 - 0.1e-3 * 54 / 127
+    assert figures["quad_current_change_pct"] == pytest.approx(0.1e-3 / untrimmed * 100, rel=1e-6)
+
+
+def test_trimsweep_without_quad_current(tmp_path):
+    columns = trim_columns((0.5, 0.6, 0.7, 0.8))
+    columns["quad_current"] = np.zeros(128)
+    write_table(tmp_path / "trimsweep.txt", columns)
+    assert_fails("trimsweep", tmp_path)
+
+
+def test_trimsweep_missing_headroom(tmp_path):
+    columns = trim_columns((0.5, 0.6, 0.7, 0.8))
+    del columns["headroom_b"]
+    write_table(tmp_path / "trimsweep.txt", columns)
+    assert_fails("trimsweep", tmp_path)
+
+
+def codes_scaled(full_scale):
+    return np.arange(128.0) / 127 * full_scale
 
 
 def test_trimsweep_missing_file(tmp_path):
