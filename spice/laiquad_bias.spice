@@ -36,9 +36,9 @@ xn3 nsink nsink vss vss sg13_lv_nmos w=32u l=4u ng=8 ; half of a sink
 xrf nsink ngf vss rhigh w=0.5u l=2u ; about 6.5 kohm, 75 ns with the sink gates at tt, keeps settling inside 2 us at ss_cold
 
 * generator sinks, 40 uA each
-* the gates sit about 0.23 V above vss at ss_cold, so the sinks run near weak inversion for a
+* the gates sit only 0.17 to 0.21 V above vss at the slow corners, so the sinks run near weak inversion for a
 * low saturation voltage and trade some output conductance for it
-xk1 vb1 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; 40 uA, twice xn3, vdsat 0.16 V at ss_cold (0.22 V at ss_hot)
+xk1 vb1 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; 40 uA, twice xn3, vdsat 0.13 V at ss_cold and 0.18 V at ss_hot
 xk2 vb2 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; as xk1
 xk3 vb3 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; as xk1
 xk4 vb4 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; as xk1
@@ -46,7 +46,7 @@ xk4 vb4 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; as xk1
 * gate bias level shift
 * the sink current through rsil drops each gate bias below its diode, so the quad's folding
 * sources keep their saturation headroom. rsil makes the drop follow 1/(beta_p R) like the trim law.
-xls1 vd1 vb1 vss rsil w=0.5u l=500u ; 6.9 kohm, about 0.26 V at tt and 0.2 V at ss_cold
+xls1 vd1 vb1 vss rsil w=0.5u l=500u ; 6.9 kohm, 0.27 V at tt, sized for ss_cold where the sink current is lowest
 xls2 vd2 vb2 vss rsil w=0.5u l=500u ; as xls1
 xls3 vd3 vb3 vss rsil w=0.5u l=500u ; as xls1
 xls4 vd4 vb4 vss rsil w=0.5u l=500u ; as xls1

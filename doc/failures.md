@@ -53,3 +53,19 @@ At ss_cold the two-period ripple record still holds the gates' start-up settling
 ## Drift fit over a single ripple period
 
 The first version of that fit kept only whole ripple periods of the record. The balanced averages of a two-period record span a little less than two periods, so one period was left, over which a cubic and the tone are hard to tell apart, and the whole run read 0.75 mV at tt where the ripple was 80 µV. The fit now spans the whole record and refuses one shorter than 1.5 periods of the tone.
+
+## Folding sources in triode under the gate bias
+
+At code 54 the gates sat at 0.56 V at tt, so the quad's folding sources had 0.12 V across them against a saturation voltage of 0.165 V, and the quad current fell 15 % from code 0 to 127. A resistor-free fix was not found, because a higher diode overdrive also raises 2I/gm and with it the first trim step. The gate bias is now taken below each diode through an rsil level shift that carries the sink current (scratch operating-point decks of the whole driver and load at the five corners, then `signoff sim signoff/laiquad.toml trimsweep` at each corner).
+
+## Level shift that tracked the wrong way
+
+The first level shift (3.5 kΩ rsil) dropped the gates 0.14 V at tt but only 0.10 V at ss_cold and 0.17 V at ff_cold, because the sink current falls with the wcs rsil that the slow corners carry. The slow corners need the most shift, so the resistor was sized for ss_cold (6.9 kΩ) and the fast corners keep the excess as headroom.
+
+## Sinks without saturation voltage
+
+With the gates moved down, the 8 µm by 4 µm sinks had 0.19 to 0.23 V across them at the slow corners against a saturation voltage of 0.26 to 0.30 V, and their output conductance compressed the trim span. The sinks are now 64 µm by 4 µm (0.13 to 0.18 V saturation voltage). Their conductance at 0.2 V is still about 0.5 of their current per volt, so with the 6.9 kΩ shift the span at ss_cold is 42 mV and the trim range 20.9 mV, near its 20 mV limit (trimsweep at ss_cold).
+
+## Settling slowed by the sink gates
+
+The wider sinks put about 11 pF on the filtered sink gate line, and behind the 15 kΩ filter resistor settling at ss_cold grew from 0.97 to 1.43 µs. The filter capacitor was removed and the resistor cut to about 6.5 kΩ, which gives 1.08 µs (powerup at ss_cold).
