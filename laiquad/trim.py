@@ -159,23 +159,31 @@ def characterise(env):
     return generators, balance, untrimmed
 
 
+def neighbour(code):
+    """The adjacent code that a sensitivity is stepped to: one up, or one down from the top code."""
+    return code + 1 if code < model.CODES[-1] else code - 1
+
+
+def stepped(codes):
+    return (
+        [neighbour(codes[0]), codes[1], codes[2], codes[3]],
+        [codes[0], codes[1], neighbour(codes[2]), codes[3]],
+    )
+
+
 def apply(env, codes, name):
     vdd = env["vdd"]
-    stepped_a = [codes[0] + 1, codes[1], codes[2], codes[3]]
-    stepped_b = [codes[0], codes[1], codes[2] + 1, codes[3]]
+    stepped_a, stepped_b = stepped(codes)
     control = operating_point(codes, vdd, f"{name}_0")
-    if codes[0] < 127 and codes[2] < 127:
-        control += operating_point(stepped_a, vdd, f"{name}_a") + operating_point(stepped_b, vdd, f"{name}_b")
+    control += operating_point(stepped_a, vdd, f"{name}_a") + operating_point(stepped_b, vdd, f"{name}_b")
     run(env, name, control)
     gates, drains = state(env, f"{name}_0")
-    steps = None
-    if codes[0] < 127 and codes[2] < 127:
-        steps = np.array([state(env, f"{name}_a")[0][0] - gates[0], state(env, f"{name}_b")[0][2] - gates[2]])
+    steps = np.array([state(env, f"{name}_a")[0][0] - gates[0], state(env, f"{name}_b")[0][2] - gates[2]])
     return gates, drains, steps
 
 
 def lo_running(env, codes):
-    """Each pair's LO-period-averaged differential drain current at codes, code1 + 1 and code3 + 1."""
+    """Each pair's LO-period-averaged differential drain current at codes and with code1 and code3 stepped."""
     vdd = env["vdd"]
     period = 1 / LO_FREQUENCY
     common = vdd - 0.15
@@ -186,7 +194,8 @@ def lo_running(env, codes):
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    cases = {"run_0": codes, "run_a": [codes[0] + 1, *codes[1:]], "run_b": [codes[0], codes[1], codes[2] + 1, codes[3]]}
+    stepped_a, stepped_b = stepped(codes)
+    cases = {"run_0": codes, "run_a": stepped_a, "run_b": stepped_b}
     for name, case in cases.items():
         control += set_codes(case, vdd)
         control += [f"tran 5p {LO_SETTLE + LO_RECORD:.6g} {LO_SETTLE:.6g}", f"wrdata {name}.txt {' '.join(DRAINS)}", "destroy all"]
@@ -239,8 +248,6 @@ def main():
         codes = model.search_codes(gates_model, aim, balance.matrix)
 
     model_error = max(abs(gates[k] - gates_model[k][codes[k]]) for k in range(4))
-    if steps is None:
-        raise TrimError("a trimmed code sits at 127, so its running offset cannot be stepped")
     running_codes = lo_running(env, codes)
     voff_running = running_codes * steps
 
