@@ -69,3 +69,7 @@ With the gates moved down, the 8 µm by 4 µm sinks had 0.19 to 0.23 V across th
 ## Settling slowed by the sink gates
 
 The wider sinks put about 11 pF on the filtered sink gate line, and behind the 15 kΩ filter resistor settling at ss_cold grew from 0.97 to 1.43 µs. The filter capacitor was removed and the resistor cut to about 6.5 kΩ, which gives 1.08 µs (powerup at ss_cold).
+
+## Trim that stopped at the top code
+
+After the level shift, the code search put gate 1 of tt sample 8 at code 127, and the trim bench, which steps each pair's first gate one code up to read its sensitivity, stopped without a figure. A code at the top of the range is a legal trim. The bench now steps down from code 127 (`signoff sim signoff/laiquad.toml trim --corner tt`, eight samples).
