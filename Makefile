@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/laiquad.toml
 
-.PHONY: all venv tables test trim signoff ci clean
+.PHONY: all venv tables test trim layout extracted signoff ci clean
 
 all: test signoff
 
@@ -9,7 +9,7 @@ venv: $(PYTHON)
 
 $(PYTHON):
 	python3 -m venv build/venv
-	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest gdstk
 
 tables: venv
 	$(PYTHON) -m laiquad.tables
@@ -20,7 +20,15 @@ test: venv
 trim: venv
 	signoff sim $(CONFIG) trim --corner tt
 
-signoff: venv
+layout: venv
+	$(PYTHON) layout/trim_array.py
+
+extracted: layout
+	signoff extract signoff/trim_array.toml laiquad_trim_array -D merged=
+	$(PYTHON) -m laiquad.merge_fingers build/extracted/laiquad_trim_array.spice \
+		build/extracted/laiquad_trim_array_merged.spice
+
+signoff: venv extracted
 	signoff run $(CONFIG)
 
 ci: tables test signoff

@@ -75,7 +75,4 @@ xso6 t6 c6 vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 ; as bit 0
 xsn6 t6 c6 vb vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ; as bit 0
 xsp6 t6 cb6 vb vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 ; as bit 0
 
-* estimated wire load
-cwvb vb vss 10f
-
 .ends laiquad_trim_generator

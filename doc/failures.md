@@ -53,3 +53,15 @@ At ss_cold the two-period ripple record still holds the gates' start-up settling
 ## Drift fit over a single ripple period
 
 The first version of that fit kept only whole ripple periods of the record. The balanced averages of a two-period record span a little less than two periods, so one period was left, over which a cubic and the tone are hard to tell apart, and the whole run read 0.75 mV at tt where the ripple was 80 µV. The fit now spans the whole record and refuses one shorter than 1.5 periods of the tone.
+
+## Diode centroid pulled by bit 1
+
+Bit 1 has one drain-sharing finger pair in each generator and the diode has 125, so the first placement gave each generator one diode pair in one centre row and its bit-1 pair at the mirrored place in the other. Neither device was then centred, and the placement test put each diode's centroid 0.008 rows and 0.008 fingers off the array centre. Bit 1 now shares both of its pairs with a diode finger, and the two pairs mirror each other, so every device but bit 0 has its centroid on the centre. The figure comes from tests/test_trim_array_layout.py run on the first placement.
+
+## First cut of the array layout against DRC
+
+The first GDS had two kinds of error in the kit's deck: the metal-1 pads on the switch cells' poly contacts were 0.29 by 0.31 µm, just under the 0.09 µm² minimum area (M1.d, 56 places), and the two via-1 cuts on each vdd strap were 0.21 µm apart against 0.22 µm (V1.b, 98 places). The pads were widened to 0.30 by 0.32 µm and the cuts moved 0.5 µm apart. The figures come from `signoff run signoff/trim_array.toml --only drc,lvs -j 2` on the first GDS.
+
+## Merge that read back its own netlist
+
+With the merged netlist named in the array's `extracted` key, `signoff extract` writes that netlist to build/extracted rather than Magic's, so the merge step read its own output ("merged 177 fingers into 177 devices") and would not have followed a change of the layout. The extraction step of `make extracted` now clears the key (`-D merged=`), which gives Magic's netlist of 1,904 fingers.
