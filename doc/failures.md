@@ -73,3 +73,15 @@ The wider sinks put about 11 pF on the filtered sink gate line, and behind the 1
 ## Trim that stopped at the top code
 
 After the level shift, the code search put gate 1 of tt sample 8 at code 127, and the trim bench, which steps each pair's first gate one code up to read its sensitivity, stopped without a figure. A code at the top of the range is a legal trim. The bench now steps down from code 127 (`signoff sim signoff/laiquad.toml trim --corner tt`, eight samples).
+
+## Diode centroid pulled by bit 1
+
+Bit 1 has one drain-sharing finger pair in each generator and the diode has 125, so the first placement gave each generator one diode pair in one centre row and its bit-1 pair at the mirrored place in the other. Neither device was then centred, and the placement test put each diode's centroid 0.008 rows and 0.008 fingers off the array centre. Bit 1 now shares both of its pairs with a diode finger, and the two pairs mirror each other, so every device but bit 0 has its centroid on the centre. The figure comes from tests/test_trim_array_layout.py run on the first placement.
+
+## First cut of the array layout against DRC
+
+The first GDS had two kinds of error in the kit's deck: the metal-1 pads on the switch cells' poly contacts were 0.29 by 0.31 µm, just under the 0.09 µm² minimum area (M1.d, 56 places), and the two via-1 cuts on each vdd strap were 0.21 µm apart against 0.22 µm (V1.b, 98 places). The pads were widened to 0.30 by 0.32 µm and the cuts moved 0.5 µm apart. The figures come from `signoff run signoff/trim_array.toml --only drc,lvs -j 2` on the first GDS.
+
+## Merge that read back its own netlist
+
+With the merged netlist named in the array's `extracted` key, `signoff extract` writes that netlist to build/extracted rather than Magic's, so the merge step read its own output ("merged 177 fingers into 177 devices") and would not have followed a change of the layout. The extraction step of `make extracted` now clears the key (`-D merged=`), which gives Magic's netlist of 1,904 fingers.
