@@ -1,5 +1,6 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/laiquad.toml
+ARRAY_CONFIG := signoff/trim_array.toml
 
 .PHONY: all venv tables test trim layout extracted signoff ci clean
 
@@ -29,6 +30,7 @@ extracted: layout
 		build/extracted/laiquad_trim_array_merged.spice
 
 signoff: venv extracted
+	signoff run $(ARRAY_CONFIG)
 	signoff run $(CONFIG)
 
 ci: tables test signoff

@@ -41,8 +41,8 @@ def pairs(table):
     return pair_a, pair_b
 
 
-def trimsweep(folder):
-    table = read_table(folder / "trimsweep.txt", ("code",) + GATES + QUAD)
+def trim_law(folder, extra=()):
+    table = read_table(folder / "trimsweep.txt", ("code",) + GATES + extra)
     codes = np.rint(table["code"])
     if np.any(np.abs(table["code"] - codes) > 1e-6) or not np.array_equal(
         np.sort(codes), CODES
@@ -56,18 +56,27 @@ def trimsweep(folder):
         ranges.append(min(bias[UNTRIMMED] - bias[0], bias[-1] - bias[UNTRIMMED]))
         steps.append(np.diff(bias))
     steps = np.concatenate(steps)
-
-    current = table["quad_current"][order]
-    if not current[UNTRIMMED] > 0:
-        raise MeasureError("trimsweep.txt: the quad carries no current at the untrimmed code")
-    headroom = np.minimum(table["headroom_a"], table["headroom_b"])
-    return {
+    figures = {
         "range_mv": min(ranges) * 1e3,
         "step_max_mv": steps.max() * 1e3,
         "step_min_mv": steps.min() * 1e3,
-        "headroom_min_mv": headroom.min() * 1e3,
-        "quad_current_change_pct": (current.max() - current.min()) / current[UNTRIMMED] * 100,
     }
+    return figures, {name: table[name][order] for name in extra}
+
+
+def trimsweep(folder):
+    figures, quad = trim_law(folder, QUAD)
+    current = quad["quad_current"]
+    if not current[UNTRIMMED] > 0:
+        raise MeasureError("trimsweep.txt: the quad carries no current at the untrimmed code")
+    headroom = np.minimum(quad["headroom_a"], quad["headroom_b"])
+    figures["headroom_min_mv"] = headroom.min() * 1e3
+    figures["quad_current_change_pct"] = (current.max() - current.min()) / current[UNTRIMMED] * 100
+    return figures
+
+
+def array_trimsweep(folder):
+    return trim_law(folder)[0]
 
 
 def powerup(folder):
@@ -158,6 +167,7 @@ def ripple(folder):
 
 BENCHES = {
     "trimsweep": trimsweep,
+    "array_trimsweep": array_trimsweep,
     "powerup": powerup,
     "lo2g7": lo2g7,
     "lo997": lo997,
