@@ -1,7 +1,7 @@
 PYTHON := build/venv/bin/python
 CONFIG := signoff/laiquad.toml
 
-.PHONY: all venv tables test trim signoff ci clean
+.PHONY: all venv tables test trim signoff ci crossings clean
 
 all: test signoff
 
@@ -22,6 +22,10 @@ trim: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# once, outside CI: the shortest bench of each block at the crossings, written to doc/crossings.md
+crossings: venv
+	bash bench/crossings.sh
 
 ci: tables test signoff
 	@echo "open items (signoff/pending):"

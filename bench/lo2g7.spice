@@ -7,24 +7,103 @@ lo2g7: laiquad with the mixer load, lo at 2.7 GHz
 .param lo_freq=2.7g lo_run=1 lo_skew=0
 vdd vdd 0 {vdd}
 
-.include bench/running_start.spice
+.include bench/lo_state.spice
 
 .control
-save g1 g2 g3 g4 vdd i(vdd)
+set wr_singlescale
+set wr_vecnames
+set buffer = ( mn mp tail1 tail2 )
+set buffer_outputs = ( outp outn )
+set chain = ( inp inn a1p a1n a2p a2n drvp drvn )
+set load = ( a b outp outn )
+save g1 g2 g3 g4 v(vdd) i(vdd) xdut.vb1 xdut.vb2 xdut.vb3 xdut.vb4
+save xdut.xbuf.mn xdut.xbuf.mp xdut.xbuf.tail1 xdut.xbuf.tail2 xdut.outp xdut.outn
+save xdut.xdrive.inp xdut.xdrive.inn xdut.xdrive.a1p xdut.xdrive.a1n
+save xdut.xdrive.a2p xdut.xdrive.a2n xdut.xdrive.drvp xdut.xdrive.drvn
+save xdut.xdrive.f1 xdut.xdrive.f2 xdut.xdrive.f3 xdut.xdrive.f4
+save xload.a xload.b xload.outp xload.outn
 
-* 80 periods, the last 12 kept
+* run lengths
+* From the dc state the chains start toggling after up to 25 ns and settle in 4 to 8 ns more
+* (ss_cold, tt). The record then starts from the state the preset run ended in.
 let period = 1/2.7e9
-let tstop = 80*period
-let tstart = 68*period
-tran 2p $&tstop $&tstart 5p
+let steps = 74
+let step = period/steps
+let preset_stop = 135*period
+let record_stop = 20*period
+let record_start = 8*period
+
+* dc state
+* With no mean current through R_iso the feeds settle to the generator outputs, so their dc
+* levels are the feed levels with the lo running.
+op
+set dc = $curplot
+foreach node $buffer
+  let value = v(xdut.xbuf.{$node})
+  alterparam ic_{$node} = $&value
+end
+foreach node $buffer_outputs
+  let value = v(xdut.{$node})
+  alterparam ic_{$node} = $&value
+end
+foreach node $chain
+  let value = v(xdut.xdrive.{$node})
+  alterparam ic_{$node} = $&value
+end
+foreach node $load
+  let value = v(xload.{$node})
+  alterparam ic_load_{$node} = $&value
+end
+foreach k 1 2 3 4
+  let level{$k} = v(xdut.vb{$k})
+  let value = level{$k}
+  alterparam ic_g{$k} = $&value
+  alterparam ic_f{$k} = $&value
+end
+setplot const
+
+* preset run, and its state at the end with the feeds moved to the level they settle to
+reset
+let keep_from = preset_stop - period
+tran $&step $&preset_stop $&keep_from $&step
+linearize
+let last = length(time) - 1
+foreach node $buffer
+  let value = v(xdut.xbuf.{$node})[last]
+  alterparam ic_{$node} = $&value
+end
+foreach node $buffer_outputs
+  let value = v(xdut.{$node})[last]
+  alterparam ic_{$node} = $&value
+end
+foreach node $chain
+  let value = v(xdut.xdrive.{$node})[last]
+  alterparam ic_{$node} = $&value
+end
+foreach node $load
+  let value = v(xload.{$node})[last]
+  alterparam ic_load_{$node} = $&value
+end
+foreach k 1 2 3 4
+  let feed = v(xdut.xdrive.f{$k})
+  let feed_mean = (mean(feed)*(steps + 1) - (feed[0] + feed[steps])/2)/steps
+  let shift = {$dc}.level{$k} - feed_mean
+  let value = v(xdut.xdrive.f{$k})[last] + shift
+  alterparam ic_f{$k} = $&value
+  let value = v(g{$k})[last] + shift
+  alterparam ic_g{$k} = $&value
+end
+setplot const
+
+* record, the last 12 periods
+reset
+tran $&step $&record_stop $&record_start $&step
 
 * supply power and gate waveforms
 * averages are taken on the linearized samples, since meas would print extra figures
 linearize g1 g2 g3 g4 v(vdd) i(vdd)
 let pw = 1000*mean(v(vdd))*abs(mean(i(vdd)))
 echo "power_mw = $&pw"
-set wr_singlescale
-set wr_vecnames
 wrdata gates.txt v(g1) v(g2) v(g3) v(g4)
 .endc
 .end

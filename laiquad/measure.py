@@ -5,9 +5,6 @@ from pathlib import Path
 import numpy as np
 
 
-TONE_PERIODS = 1.5
-
-
 class MeasureError(ValueError):
     pass
 
@@ -111,31 +108,47 @@ def balanced_period_average(t, v, period):
     return np.array(centres[::-1]), np.array(averages[::-1])
 
 
-def tone_amplitude(t, v, frequency):
+def whole_periods(t, v, frequency):
     t, v = _series(t, v)
+    if not frequency > 0:
+        raise MeasureError("frequency must be positive")
+    step = (t[-1] - t[0]) / (len(t) - 1)
+    if np.max(np.abs(np.diff(t) - step)) > 1e-6 * step:
+        raise MeasureError("samples are not evenly spaced")
+    per_period = 1 / (frequency * step)
+    samples = int(round(per_period))
+    if samples < 4 or abs(per_period - samples) > 1e-6 * per_period:
+        raise MeasureError("a period of the tone is not a whole number of samples")
 
-    # the fit below separates the tone from a cubic drift only over more than one period of it
-    if (t[-1] - t[0]) * frequency < TONE_PERIODS:
-        raise MeasureError(f"record is shorter than {TONE_PERIODS} periods of the tone")
-    times, values = t, v
+    # periods are counted back from the end of the record, where it has settled
+    periods = len(t) // samples
+    if periods < 1:
+        raise MeasureError("record is shorter than one period of the tone")
+    keep = periods * samples
+    return t[-keep:], v[-keep:], periods
 
-    # trapezoid weights make the fit an integral over the window, so uneven time steps carry no extra weight
-    steps = np.diff(times)
-    weights = np.zeros_like(times)
-    weights[:-1] += steps / 2
-    weights[1:] += steps / 2
-    # the tone's second and third harmonics and a cubic in time share the fit, so that neither
-    # the ripple's own harmonics nor what is left of a slow settling are read as the tone
-    phase = 2 * math.pi * frequency * (times - times[0])
-    span = (times - times[0]) / (times[-1] - times[0]) - 0.5
-    columns = [np.sin(phase), np.cos(phase)]
-    for harmonic in (2, 3):
-        columns += [np.sin(harmonic * phase), np.cos(harmonic * phase)]
-    columns += [span**power for power in range(4)]
-    basis = np.column_stack(columns)
-    root = np.sqrt(weights)[:, None]
-    solution, *_ = np.linalg.lstsq(basis * root, values * root[:, 0], rcond=None)
-    return float(math.hypot(solution[0], solution[1]))
+
+def tone_over_periods(t, v, frequency):
+    t, v, _ = whole_periods(t, v, frequency)
+    phase = 2 * math.pi * frequency * (t - t[0])
+    return float(2 * abs(np.sum(v * np.exp(-1j * phase))) / len(v))
+
+
+def drift_over_periods(t, v, frequency):
+    t, v, periods = whole_periods(t, v, frequency)
+    if periods < 2:
+        raise MeasureError("drift needs at least two whole periods of the tone")
+
+    # the tone cancels in the mean of each period, and the change from the first period to the
+    # last is scaled to the whole record
+    means = v.reshape(periods, -1).mean(axis=1)
+    return float((means[-1] - means[0]) * periods / (periods - 1))
+
+
+def centred_duty_cycle(t, v, period):
+    t, v = _series(t, v)
+    centres, averages = balanced_period_average(t, v, period)
+    return duty_cycle(t, v - np.interp(t, centres, averages), period)
 
 
 def settle_time(t, v, tolerance, start):

@@ -11,14 +11,17 @@ import numpy as np
 from laiquad.measure import (
     MeasureError,
     balanced_period_average,
+    centred_duty_cycle,
     crossings,
+    drift_over_periods,
     duty_cycle,
     opposite_phase,
     period_average,
     read_table,
     settle_time,
     swing,
-    tone_amplitude,
+    tone_over_periods,
+    whole_periods,
 )
 from laiquad.model import CODES, UNTRIMMED
 
@@ -129,22 +132,37 @@ def lo997(folder):
     return figures
 
 
-def ripple_shift(folder, name, lo_frequency):
+def ripple_run(folder, name, lo_frequency):
     table = read_table(folder / name, ("time",) + GATES)
-    amplitudes = []
+    t = table["time"]
+    period = 1 / lo_frequency
+    shifts, drifts, duty_errors = [], [], []
     for pair in pairs(table):
-        centres, averages = balanced_period_average(table["time"], pair, 1 / lo_frequency)
-        amplitudes.append(tone_amplitude(centres, averages, RIPPLE_FREQUENCY))
-    return max(amplitudes) * 1e3
+        centres, averages = balanced_period_average(t, pair, period)
+        centres, averages, periods = whole_periods(centres, averages, RIPPLE_FREQUENCY)
+        shifts.append(tone_over_periods(centres, averages, RIPPLE_FREQUENCY))
+        drifts.append(abs(drift_over_periods(centres, averages, RIPPLE_FREQUENCY)))
+
+        # duty over the lo periods of the same whole ripple periods, about the pair's own mean,
+        # because codes 0 and 127 hold the pair some 50 mV off balance
+        first = max(np.searchsorted(t, t[-1] - periods / RIPPLE_FREQUENCY) - 1, 0)
+        duty = centred_duty_cycle(t[first:], pair[first:], period)
+        duty_errors.append(abs(duty * 100 - 50))
+    return max(shifts) * 1e3, max(drifts) * 1e3, min(duty_errors)
 
 
 def ripple(folder):
-    shift_1g = ripple_shift(folder, "ripple.txt", 1e9)
-    shift_2g7 = ripple_shift(folder, "ripple_2g7.txt", 2.7e9)
+    shift_1g, drift_1g, duty_1g = ripple_run(folder, "ripple.txt", 1e9)
+    shift_2g7, drift_2g7, duty_2g7 = ripple_run(folder, "ripple_2g7.txt", 2.7e9)
     return {
         "bias_shift_mv": max(shift_1g, shift_2g7),
         "bias_shift_1g_mv": shift_1g,
         "bias_shift_2g7_mv": shift_2g7,
+        "drift_mv": max(drift_1g, drift_2g7),
+        "drift_1g_mv": drift_1g,
+        "drift_2g7_mv": drift_2g7,
+        "duty_error_1g_pct": duty_1g,
+        "duty_error_2g7_pct": duty_2g7,
     }
 
 

@@ -8,14 +8,17 @@ from laiquad.measure import (
     balanced_period_average,
     MeasureError,
     balance_point,
+    centred_duty_cycle,
     crossings,
+    drift_over_periods,
     duty_cycle,
     opposite_phase,
     period_average,
     read_table,
     settle_time,
     swing,
-    tone_amplitude,
+    tone_over_periods,
+    whole_periods,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -141,6 +144,25 @@ def test_duty_cycle_short_record():
         duty_cycle(t, np.sin(2 * math.pi * t / PERIOD), PERIOD)
 
 
+@pytest.mark.parametrize("duty", [0.485, 0.52])
+def test_centred_duty_cycle_ignores_offset(duty):
+    stop = 12 * PERIOD
+    t = uneven_grid(stop, 6000, trapezoid_corners(stop, duty))
+    # an ac-coupled gate pair: the trapezoid loses its mean 0.35 (2 duty - 1), which moves each
+    # crossing by a fifth of that share of the period along its edge, and codes add 50 mV
+    v = 0.35 * trapezoid(t, duty) - 0.35 * (2 * duty - 1) - 0.05
+    centred = duty - (2 * duty - 1) / 5
+    assert centred_duty_cycle(t, v, PERIOD) == pytest.approx(centred, abs=1e-5)
+    assert centred_duty_cycle(t, -v, PERIOD) == pytest.approx(1 - centred, abs=1e-5)
+    assert duty_cycle(t, v, PERIOD) != pytest.approx(centred, abs=0.01)
+
+
+def test_centred_duty_cycle_short_record():
+    t = np.linspace(0, 1.2 * PERIOD, 200)
+    with pytest.raises(MeasureError):
+        centred_duty_cycle(t, trapezoid(t, 0.5), PERIOD)
+
+
 # swing
 
 
@@ -177,7 +199,7 @@ def test_period_average_removes_lo():
     assert averages == pytest.approx(0.2, abs=1e-12)
 
 
-# tone amplitude
+# tone amplitude and drift over whole periods
 
 
 def modulated_square(period, bias, start_phase, stop=200e-9, depth=1e-2):
@@ -187,28 +209,33 @@ def modulated_square(period, bias, start_phase, stop=200e-9, depth=1e-2):
     return t, square * (1 + depth * np.sin(ripple)) + bias * np.sin(ripple + 0.3)
 
 
+def lo_period_averages(t, v, period):
+    # the balanced averages of a two-ripple-period record, as the ripple bench takes them
+    centres, averages = balanced_period_average(t, v, period)
+    return whole_periods(centres, averages, 10e6)[:2]
+
+
 @pytest.mark.parametrize("start_phase", [0.0, 0.25, 0.6])
 def test_balanced_average_ignores_amplitude_drift(start_phase):
     period = 1 / 2.7e9
-    t, v = modulated_square(period, 0.0, start_phase)
-    centres, averages = balanced_period_average(t, v, period)
-    assert tone_amplitude(centres, averages, 10e6) < 2e-6
+    t, v = modulated_square(period, 0.0, start_phase, stop=201e-9)
+    assert tone_over_periods(*lo_period_averages(t, v, period), 10e6) < 2e-6
 
 
 def test_one_period_average_reads_amplitude_drift():
     # the case the balanced average exists for: a plain period average reads tens of uV here
     period = 1 / 2.7e9
-    t, v = modulated_square(period, 0.0, 0.0)
+    t, v = modulated_square(period, 0.0, 0.25, stop=201e-9)
     centres, averages = period_average(t, v, period)
-    assert tone_amplitude(centres, averages, 10e6) > 20e-6
+    centres, averages, _ = whole_periods(centres, averages, 10e6)
+    assert tone_over_periods(centres, averages, 10e6) > 15e-6
 
 
 @pytest.mark.parametrize("bias", [50e-6, 100e-6])
 def test_balanced_average_keeps_bias_tone(bias):
     period = 1 / 2.7e9
-    t, v = modulated_square(period, bias, 0.25)
-    centres, averages = balanced_period_average(t, v, period)
-    assert tone_amplitude(centres, averages, 10e6) == pytest.approx(bias, rel=0.02)
+    t, v = modulated_square(period, bias, 0.25, stop=201e-9)
+    assert tone_over_periods(*lo_period_averages(t, v, period), 10e6) == pytest.approx(bias, rel=0.01)
 
 
 def test_balanced_average_short_record():
@@ -217,29 +244,66 @@ def test_balanced_average_short_record():
         balanced_period_average(t, np.sin(t), 1e-9)
 
 
+def evenly(periods, per_period=100, frequency=10e6, start=0.0):
+    return start + np.arange(periods * per_period) / (per_period * frequency)
+
+
 @pytest.mark.parametrize("phase", [0.0, 0.7, math.pi / 2])
-def test_tone_amplitude(phase):
-    frequency = 10e6
-    t = uneven_grid(2.6 / frequency, 20000)
-    v = 0.5 + 2e-4 * np.sin(2 * math.pi * frequency * t + phase) + 1e-3 * np.sin(6 * math.pi * frequency * t)
-    assert tone_amplitude(t, v, frequency) == pytest.approx(2e-4, rel=1e-4)
-    assert tone_amplitude(t, v, frequency) != pytest.approx(4e-4, rel=0.1)
+def test_tone_over_periods(phase):
+    t = evenly(2)
+    w = 2 * math.pi * 10e6
+    v = 0.5 + 2e-4 * np.sin(w * t + phase) + 1e-3 * np.sin(3 * w * t) + 4e-4 * np.cos(2 * w * t)
+    assert tone_over_periods(t, v, 10e6) == pytest.approx(2e-4, rel=1e-9)
+    assert tone_over_periods(t, 2 * v, 10e6) == pytest.approx(4e-4, rel=1e-9)
 
 
-@pytest.mark.parametrize("tau", [120e-9, -120e-9, 60e-9])
-def test_tone_amplitude_beside_settling(tau):
-    # a gate still settling with 120 ns over a two-period record, as at ss_cold, under a 20 uV tone
-    frequency = 10e6
-    t = np.linspace(200e-9, 400e-9, 8001)
-    tail = 1.3e-3 * np.exp(-(t - 200e-9) / abs(tau)) * np.sign(tau)
-    v = tail + 20e-6 * np.sin(2 * math.pi * frequency * t + 0.3)
-    assert tone_amplitude(t, v, frequency) == pytest.approx(20e-6, abs=4e-6)
+def test_tone_over_periods_keeps_the_last_whole_periods():
+    # half a period of start-up ahead of two whole periods is left out
+    t = evenly(2.5, start=20e-9)
+    v = 3e-5 * np.sin(2 * math.pi * 10e6 * t)
+    v[t < t[0] + 50e-9] += 5e-3
+    assert tone_over_periods(t, v, 10e6) == pytest.approx(3e-5, rel=1e-9)
 
 
-def test_tone_amplitude_short_record():
-    t = np.linspace(0, 80e-9, 800)
+def test_tone_over_periods_at_2g7_spacing():
+    t = evenly(2, per_period=270)
+    v = 7e-5 * np.cos(2 * math.pi * 10e6 * t + 1.1) - 0.05
+    assert tone_over_periods(t, v, 10e6) == pytest.approx(7e-5, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "t",
+    [
+        evenly(0.9),
+        np.sort(np.random.default_rng(2).uniform(0, 200e-9, 200)),
+        np.arange(200) * 1.03e-9,
+    ],
+    ids=["short", "uneven", "fractional"],
+)
+def test_tone_over_periods_refused(t):
     with pytest.raises(MeasureError):
-        tone_amplitude(t, np.sin(2 * math.pi * 10e6 * t), 10e6)
+        tone_over_periods(t, np.sin(2 * math.pi * 10e6 * t), 10e6)
+
+
+@pytest.mark.parametrize("slope", [0.5e-3 / 200e-9, -0.5e-3 / 200e-9])
+def test_drift_over_periods(slope):
+    t = evenly(2)
+    tone = 8e-5 * np.sin(2 * math.pi * 10e6 * t + 0.2)
+    v = 0.05 + slope * t + tone
+    assert drift_over_periods(t, v, 10e6) == pytest.approx(slope * 200e-9, rel=1e-9)
+    assert drift_over_periods(t, 0.05 + tone, 10e6) == pytest.approx(0, abs=1e-15)
+
+
+def test_drift_over_periods_scales_to_the_record():
+    t = evenly(3)
+    v = 2e-4 * t / 300e-9
+    assert drift_over_periods(t, v, 10e6) == pytest.approx(2e-4, rel=1e-9)
+
+
+def test_drift_over_one_period_refused():
+    t = evenly(1.8)
+    with pytest.raises(MeasureError):
+        drift_over_periods(t, t * 1e3, 10e6)
 
 
 # settle time

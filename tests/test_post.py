@@ -51,16 +51,16 @@ def lo_wave(t, period, duty=0.5):
     return np.minimum(np.clip(phase / half, -1, 1), np.clip((duty * period - phase) / half, -1, 1))
 
 
-def lo_grid(stop, period, duty_a, duty_b, points_per_period=40):
+def lo_grid(stop, period, duty_a, duty_b, points_per_period=40, start=0.0):
     generator = np.random.default_rng(7)
-    count = int(round(stop / period * points_per_period))
-    starts = np.arange(0, stop + period, period)[:, None]
+    count = int(round((stop - start) / period * points_per_period))
+    starts = period * np.arange(math.floor(start / period), math.ceil(stop / period) + 1)[:, None]
     corners = [
         starts + np.array([-1, 1, 10 * duty - 1, 10 * duty + 1]) * period / 10 for duty in (duty_a, duty_b)
     ]
-    times = np.concatenate([[0, stop], generator.uniform(0, stop, count), *(c.ravel() for c in corners)])
+    times = np.concatenate([[start, stop], generator.uniform(start, stop, count), *(c.ravel() for c in corners)])
     times = np.unique(times)
-    return times[(times >= 0) & (times <= stop)]
+    return times[(times >= start) & (times <= stop)]
 
 
 def gate_columns(t, period, swing_a, swing_b, duty_a=0.5, duty_b=0.5, offsets=(0, 0, 0, 0)):
@@ -306,14 +306,27 @@ def test_lo997_missing_500m_column(tmp_path):
 
 # ripple
 
+# the decks keep two ripple periods after the preset state has settled, and one lo period ahead
+RIPPLE_RECORD = (19e-9, 220e-9)
 
-def ripple_columns(lo_period, ripples, stop=250e-9):
-    t = lo_grid(stop, lo_period, 0.5, 0.5, points_per_period=24)
-    columns = gate_columns(t, lo_period, 0.5, 0.5)
+
+def ripple_columns(lo_period, ripples, duty=0.5, drifts=(0, 0, 0, 0), record=RIPPLE_RECORD):
+    start, stop = record
+    t = lo_grid(stop, lo_period, duty, duty, points_per_period=24, start=start)
+    # the gates are ac-coupled, so each pair's lo waveform has no mean of its own
+    columns = gate_columns(t, lo_period, 0.7, 0.7, duty, duty, offsets=(-0.025, 0.025, 0.025, -0.025))
+    lo_mean = 0.35 * (2 * duty - 1)
     tone = np.sin(2 * math.pi * 10e6 * t + 0.4)
-    for gate, amplitude in zip(GATES, ripples):
-        columns[gate] = columns[gate] + amplitude * tone
+    ramp = (t - start) / (stop - start) - 0.5
+    for gate, amplitude, drift in zip(GATES, ripples, drifts):
+        sign = 1 if gate in ("v(g1)", "v(g4)") else -1
+        columns[gate] = columns[gate] - sign * lo_mean / 2 + amplitude * tone + drift * ramp
     return columns
+
+
+def centred_duty(duty):
+    # crossings of the lo trapezoid once its mean is gone, edges a fifth of the period
+    return duty - (2 * duty - 1) / 5
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -322,7 +335,7 @@ def test_ripple_worst(tmp_path, order):
     first = (60e-6, -20e-6, 10e-6, 40e-6)[::order]
     second = (10e-6, -40e-6, -50e-6, 40e-6)[::order]
     write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, first))
-    write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, second))
+    write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, second, duty=0.5275))
     code, figures = post("ripple", tmp_path)
     assert code == 0
     expected_1g = max(abs(first[0] - first[1]), abs(first[3] - first[2])) * 1e3
@@ -330,28 +343,55 @@ def test_ripple_worst(tmp_path, order):
     assert figures["bias_shift_1g_mv"] == pytest.approx(expected_1g, rel=2e-3)
     assert figures["bias_shift_2g7_mv"] == pytest.approx(expected_2g7, rel=2e-3)
     assert figures["bias_shift_mv"] == pytest.approx(max(expected_1g, expected_2g7), rel=2e-3)
+    assert figures["duty_error_1g_pct"] == pytest.approx(0, abs=2e-3)
+    assert figures["duty_error_2g7_pct"] == pytest.approx(100 * centred_duty(0.5275) - 50, abs=2e-3)
 
 
-def test_ripple_two_period_record(tmp_path):
-    # the decks record two ripple periods, whose balanced averages span a little less than that
-    first = (60e-6, 0, 0, 20e-6)
-    second = (0, -30e-6, 45e-6, 0)
-    write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, first, stop=200e-9))
-    write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, second, stop=200e-9))
+@pytest.mark.parametrize("duty", [0.47, 0.525])
+def test_ripple_duty_either_side(tmp_path, duty):
+    write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, (0, 0, 0, 0)))
+    write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, (0, 0, 0, 0), duty=duty))
     code, figures = post("ripple", tmp_path)
     assert code == 0
-    assert figures["bias_shift_1g_mv"] == pytest.approx(60e-3, rel=2e-3)
-    assert figures["bias_shift_2g7_mv"] == pytest.approx(45e-3, rel=2e-3)
+    assert figures["duty_error_2g7_pct"] == pytest.approx(abs(100 * centred_duty(duty) - 50), abs=2e-3)
 
 
-def test_ripple_too_short(tmp_path):
-    write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, (50e-6, 0, 0, 0), stop=90e-9))
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_drift(tmp_path, order):
+    # 0.3 mV and -0.12 mV of drift over the record on pair a and b at 1 GHz, 0.05 mV at 2.7 GHz
+    first = (0.2e-3, -0.1e-3, 0.07e-3, -0.05e-3)[::order]
+    second = (0, 0, -0.05e-3, 0)[::order]
+    tone = (30e-6, 0, 0, 30e-6)
+    write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, tone, drifts=first))
+    write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, tone, drifts=second))
+    code, figures = post("ripple", tmp_path)
+    assert code == 0
+    # the drift over the last two whole ripple periods, scaled to the two periods
+    scale = 200e-9 / (RIPPLE_RECORD[1] - RIPPLE_RECORD[0])
+    expected_1g = max(abs(first[0] - first[1]), abs(first[3] - first[2])) * scale * 1e3
+    expected_2g7 = max(abs(second[0] - second[1]), abs(second[3] - second[2])) * scale * 1e3
+    assert figures["drift_1g_mv"] == pytest.approx(expected_1g, rel=1e-3)
+    assert figures["drift_2g7_mv"] == pytest.approx(expected_2g7, rel=1e-3)
+    assert figures["drift_mv"] == pytest.approx(max(expected_1g, expected_2g7), rel=1e-3)
+
+
+def test_ripple_one_ripple_period(tmp_path):
+    write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, (50e-6, 0, 0, 0), record=(120e-9, 220e-9)))
     write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, (50e-6, 0, 0, 0)))
     assert_fails("ripple", tmp_path)
 
 
 def test_ripple_missing_second_file(tmp_path):
     write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, (50e-6, 0, 0, 0)))
+    assert_fails("ripple", tmp_path)
+
+
+def test_ripple_garbled_line(tmp_path):
+    write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, (50e-6, 0, 0, 0)))
+    write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, (50e-6, 0, 0, 0)))
+    lines = (tmp_path / "ripple_2g7.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    (tmp_path / "ripple_2g7.txt").write_text("\n".join(lines) + "\n")
     assert_fails("ripple", tmp_path)
 
 
