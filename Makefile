@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/laiquad.toml
 ARRAY_CONFIG := signoff/trim_array.toml
 
-.PHONY: all venv tables test trim layout extracted signoff ci clean
+.PHONY: all venv tables test trim layout extracted signoff ci crossings clean
 
 all: test signoff
 
@@ -32,6 +32,10 @@ extracted: layout
 signoff: venv extracted
 	signoff run $(ARRAY_CONFIG)
 	signoff run $(CONFIG)
+
+# once, outside CI: the shortest bench of each block at the crossings, written to doc/crossings.md
+crossings: venv
+	bash bench/crossings.sh
 
 ci: tables test signoff
 	@echo "open items (signoff/pending):"
