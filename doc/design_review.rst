@@ -58,9 +58,14 @@ the case; where the part is not built yet, the case stands in ``signoff/pending`
        about 0.7 mV of effective offset, which a static trim cannot see.
      - weakens verification
      - One last stage per LO phase drives both gates of that phase, so active timing
-       errors are common to a phase. Per-gate elements are passive.
+       errors are common to a phase. Per-gate elements are passive. This does not make
+       the offsets in operation cancel. The per-gate parts (C_c, feeds, switch
+       capacitances) differ from gate to gate, and after a static trim the running
+       offsets at tt read 1.1 to 5.9 mV per pair, with both pairs of the same sign in five
+       of eight samples, so they add at the IF output (i1 - i2 + i3 - i4).
      - trim prints voff_running_mv, each pair's offset with the LO running at 1 GHz at
-       the trimmed codes. The IIP2 model comes with the third release.
+       the trimmed codes. A trim that nulls the offset in operation, and the IIP2 model,
+       come with the third release (review case R4 below).
    * - 5
      - The pairs share their loads, so pair B's imbalance moves pair A's balance. A
        sample at +4.5 mV and -4.5 mV keeps 0.66 mV after a trim of one pair at a time.
@@ -143,3 +148,70 @@ the case; where the part is not built yet, the case stands in ``signoff/pending`
      - Listed in ``signoff/pending``. At typical the skewed run puts the pair duty at
        48.8 %, and duty_error reads at most 0.39 % over eight samples, so there the skewed
        run covers the mismatch.
+
+Review of the first release
+---------------------------
+
+The landed first release was read again from its netlists and from one whole CI run. The
+cases below are numbered as in that review. Figures for R2 come from ``signoff sim`` runs of
+trimsweep at each corner, for R3 from ``signoff run signoff/trim_array.toml`` and a timed
+``signoff sim`` of lo2g7 at tt, and for R1 and R5 from ``signoff sim`` runs of the reworked
+ripple bench on the first-release drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The chains turn supply ripple into duty. At ss_cold with the 2.7 GHz LO pair A's
+       bias moves 2.58 mV, and 113 uV without the skew. Once the skew is set from the duty
+       at the gates, the miss is 5.58 mV at ss_cold and 0.26 mV at tt.
+     - breaks ripple_bias
+     - Not fixed in this release. Each phase must switch on the zero crossing of the
+       differential LO. A drive with a mirror-loaded converter per phase and a
+       cross-coupled output latch reached 0.078 mV at ss_cold in scratch runs, at 8.1 mW
+       and 58 % duty at tt, and was not landed.
+     - ripple_bias and ripple_duty (ripple) at every corner. Both stand in
+       ``signoff/pending`` with their figures.
+   * - R2
+     - The gate bias pushes the quad's folding sources into triode. At code 54 the gates
+       sit at 0.559 V at tt and the quad current falls 15 % (tt) from code 0 to 127.
+     - the driver does not fit its load
+     - An rsil level shift of 6.9 kOhm below each generator diode carries the sink
+       current and drops the gate bias 0.2 to 0.3 V, sized for ss_cold. The sinks are
+       64 um by 4 um so that they stay saturated at 0.17 V. The folding sources keep 58 mV
+       above their saturation voltage at ss_cold and 142 mV at tt, and the quad current
+       moves at most 3.7 % over the codes.
+     - quad_headroom (at least 50 mV) and quad_current_trim (at most 5 %), trimsweep at
+       every corner and at the crossings.
+   * - R3
+     - The array extracts to about 1,650 MOS, one a finger, against about 210 in the rest
+       of the driver.
+     - breaks the CI time aim
+     - The project signs off on its own extracted netlist, Magic's with the parallel unit
+       fingers merged (laiquad/merge_fingers.py). It holds 177 devices for Magic's 1,904
+       fingers and all of Magic's capacitance, and LVS matches it against the schematic.
+       lo2g7 at tt takes 33 s on it against 28 s on the schematic and 340 s unmerged.
+     - lvs and pex (signoff/trim_array.toml); every bench of signoff/laiquad.toml runs
+       on it. ``tests/test_merge_fingers.py``.
+   * - R4
+     - The trim nulls an offset the running mixer does not see: after a static trim the
+       offsets with the LO at 1 GHz read 1.1 to 5.9 mV per pair at tt, often of the same
+       sign in both pairs.
+     - the IIP2 gain cannot reach 20 dB on these codes
+     - The trim on the offset in operation comes with the third release.
+     - Listed in ``signoff/pending``. trim prints voff_running_mv.
+   * - R5
+     - The ripple record is not settled. At ss_cold the pair bias drifts 1.3 mV across
+       the 200 ns window, and the 10 MHz figure rests on a cubic drift fit.
+     - weakens verification
+     - Each ripple run starts from the state the run before it ended in, the tone is
+       taken over whole ripple periods with no fit, and the drift over the window is
+       printed and bounded.
+     - ripple_drift (ripple) at every corner. The miss at ss_hot stands in
+       ``signoff/pending``.
