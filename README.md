@@ -40,14 +40,15 @@ The untrimmed code is 54 on every gate, the middle of the trim span.
 | Path | Contents |
 |---|---|
 | spice/laiquad.spice | top level `laiquad` |
-| spice/laiquad_bias.spice | constant-gm PMOS beta multiplier, start-up, filtered generator sinks, CML tail reference |
+| spice/laiquad_bias.spice | constant-gm PMOS beta multiplier, start-up, filtered generator sinks with their gate-bias level shift, CML tail reference |
 | spice/laiquad_lo_buffer.spice | CML buffer with rppd loads |
-| spice/laiquad_gate_drive.spice | replica-biased inverter chains, coupling capacitors and gate feeds |
+| spice/laiquad_gate_drive.spice | self-biased inverter chains, coupling capacitors and gate feeds |
 | spice/laiquad_trim_array.spice | four trimmable gate-bias generators |
-| bench/ | ngspice testbenches, the mixer load and the shared harness |
-| laiquad/ | sizing tables, measurements, generator model and code search, the trim bench |
-| signoff/ | sign-off configuration, the locked specification rows and the open items |
-| doc/ | design review table and design failures |
+| layout/trim_array.py | common-centroid layout of the four generators (gdstk with the kit's PCells), written to build/gds by `make layout` |
+| bench/ | ngspice testbenches, the mixer load, the shared harness and the crossing runs |
+| laiquad/ | sizing tables, measurements, generator model and code search, the trim bench, the finger merge of the extracted array |
+| signoff/ | sign-off configurations of the driver and of the drawn array, the locked specification rows and the open items |
+| doc/ | design review table, design failures, crossing results and the array layout picture |
 
 ## Results
 

@@ -85,3 +85,7 @@ The first GDS had two kinds of error in the kit's deck: the metal-1 pads on the 
 ## Merge that read back its own netlist
 
 With the merged netlist named in the array's `extracted` key, `signoff extract` writes that netlist to build/extracted rather than Magic's, so the merge step read its own output ("merged 177 fingers into 177 devices") and would not have followed a change of the layout. The extraction step of `make extracted` now clears the key (`-D merged=`), which gives Magic's netlist of 1,904 fingers.
+
+## Trim range lost at the slow crossing with bcs passives
+
+At ss with bcs passives at 85 °C the trim range fell to 16.3 mV against 20 mV (`make crossings`), while the folding sources kept 117 mV of headroom. The core current goes as 1/(βp R²), so with bcs rsil the sink current and the level shift both grow, the gates drop to where the sinks leave saturation, and the sinks' output conductance compresses the trim. The shift is sized for ss_cold with wcs passives, the corner that needs the most. No fix is landed yet: the shift must follow the switch's VSG, not the resistor corner. The case stands in signoff/pending.
