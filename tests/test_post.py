@@ -138,9 +138,10 @@ def test_trimsweep_repeated_code(tmp_path):
     assert_fails("trimsweep", tmp_path)
 
 
-def test_trimsweep_missing_column(tmp_path):
+@pytest.mark.parametrize("missing", ["v(g3)", "headroom_b"])
+def test_trimsweep_missing_column(tmp_path, missing):
     columns = trim_columns((0.5, 0.6, 0.7, 0.8))
-    del columns["v(g3)"]
+    del columns[missing]
     write_table(tmp_path / "trimsweep.txt", columns)
     assert_fails("trimsweep", tmp_path)
 
@@ -169,13 +170,6 @@ def test_trimsweep_quad_current_change(tmp_path):
 def test_trimsweep_without_quad_current(tmp_path):
     columns = trim_columns((0.5, 0.6, 0.7, 0.8))
     columns["quad_current"] = np.zeros(128)
-    write_table(tmp_path / "trimsweep.txt", columns)
-    assert_fails("trimsweep", tmp_path)
-
-
-def test_trimsweep_missing_headroom(tmp_path):
-    columns = trim_columns((0.5, 0.6, 0.7, 0.8))
-    del columns["headroom_b"]
     write_table(tmp_path / "trimsweep.txt", columns)
     assert_fails("trimsweep", tmp_path)
 
