@@ -48,7 +48,7 @@ let window_periods = 5
 let aim = 1.65
 let accept_low = 1.58
 let accept_high = 1.8
-let settled_within = 0.05
+let settled_within = 0.02
 let first_skew = 12p
 let attempts = 5
 

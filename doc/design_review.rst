@@ -14,8 +14,10 @@ replica is gone. The gate feeds use C_c 200 fF, R_iso 15 kOhm, C_dec 4 pF and R_
 the core loop. These changes were reviewed again by simulating cases at ss_cold, which
 gave cases 12 to 14. Their figures come from those ss_cold simulations of the project's
 own decks, and the typical figures of case 14 from ``signoff sim`` runs of ripple and lo2g7
-at tt. The whole run quoted in the README reads 2.58 mV for case 12. "Covered by" names the row, bench or test that now holds
-the case; where the part is not built yet, the case stands in ``signoff/pending``.
+at tt. The whole run quoted in the README reads 2.58 mV for case 12. The figures of the
+reworked ripple bench in cases 12 to 14 come from ``signoff sim`` runs of ripple at each
+corner. "Covered by" names the row, bench or test that now holds the case; where the part
+is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,10 +111,10 @@ the case; where the part is not built yet, the case stands in ``signoff/pending`
      - The ripple bench had no duty error, so the largest term of its budget was never
        exercised. A 15 ps skew is 4 % at 2.7 GHz, which alone gives about 0.11 mV.
      - breaks ripple_bias unseen
-     - The ripple bench also runs at 2.7 GHz with the LO skewed to the largest duty
-       error allowed, and the duty error is held over mismatch samples.
-     - ripple_bias (ripple, 1 GHz and 2.7 GHz skewed) and duty_error (lo2g7, mismatch
-       samples at typical).
+     - The ripple bench also runs at 2.7 GHz with the LO skewed until the gates carry the
+       largest duty error allowed, and the duty error is held over mismatch samples.
+     - ripple_bias (ripple, 1 GHz and 2.7 GHz skewed), ripple_duty (ripple) and
+       duty_error (lo2g7, eight samples at every corner).
    * - 11
      - Nothing checked that the two pairs are driven in opposite phase. With the C_c of
        g3 and g4 swapped every row passed while the mixer lost its conversion gain.
@@ -124,8 +126,10 @@ the case; where the part is not built yet, the case stands in ``signoff/pending`
      - At ss_cold, 2.7 GHz and the skewed LO, pair A's bias moves 2.53 mV at 10 MHz. The
        chains turn VDD ripple into a change of their drive duty (each chain's output,
        averaged over an LO period, moves 77 to 106 mV) and C_c passes about 0.08 of the
-       difference between the chains to the gates. Without the skew it is 113 uV.
-     - breaks ripple_bias at ss_cold
+       difference between the chains to the gates. Without the skew it is 113 uV. With
+       the skew set so that the gates carry 1.65 % of pair duty error it is 5.6 mV, and at
+       tt with 1.58 % it is 0.26 mV.
+     - breaks ripple_bias at ss_cold and tt
      - None yet. The chains' duty must stop following VDD at ss_cold (more gain, so the
        drive is a clean rail-to-rail square), then C_dec and R_feed are sized again.
      - ripple_bias (ripple) at every corner. The miss stands in ``signoff/pending`` with
@@ -135,19 +139,24 @@ the case; where the part is not built yet, the case stands in ``signoff/pending`
        which a plain tone fit read as 110 uV of ripple against 9 to 28 uV once the drift is
        fitted.
      - weakens verification
-     - The tone fit carries the second and third harmonics and a cubic in time.
-     - ``tests/test_measure.py::test_tone_amplitude_beside_settling`` and
-       ``tests/test_post.py::test_ripple_two_period_record``.
+     - Each run starts from the state that the run before it ended in, with every node
+       that holds charge in the LO path preset and the feeds at the generator outputs.
+       The drift over the window is printed and bounded, and the tone is taken over whole
+       ripple periods with no fit. At ss_cold the drift is 0.03 mV, against 1.0 to 1.3 mV
+       before.
+     - ripple_drift (ripple) at every corner. ``tests/test_measure.py`` and
+       ``tests/test_post.py`` hold the tone and drift over whole periods.
    * - 14
      - The LO skew of 5.5 ps gives the buffer output 52 % duty at ss_cold, but the
        self-biased first stage pulls the pair duty at the gates back to within 0.51 % of
        50 %, a third of the 1.5 % that duty_error allows under mismatch.
      - weakens verification
-     - None yet. The skew must be set by the pair duty measured at the gates at each
-       corner.
-     - Listed in ``signoff/pending``. At typical the skewed run puts the pair duty at
-       48.8 %, and duty_error reads at most 0.39 % over eight samples, so there the skewed
-       run covers the mismatch.
+     - The skew is searched at each corner from the pair duty measured at the gates,
+       about the pair's own mean, until the error lies between 1.58 and 1.8 %. It takes
+       14.6 ps at ss_cold, 26 ps at ss_hot and 42 ps at tt. At ff_cold and ff_hot the
+       first stage restores the LO duty, and 93 ps leaves at most 0.33 %.
+     - ripple_duty (ripple) at every corner. The misses at the fast corners stand in
+       ``signoff/pending``.
 
 Review of the first release
 ---------------------------

@@ -89,3 +89,94 @@ With the merged netlist named in the array's `extracted` key, `signoff extract` 
 ## Trim range lost at the slow crossing with bcs passives
 
 At ss with bcs passives at 85 °C the trim range fell to 16.3 mV against 20 mV (`make crossings`), while the folding sources kept 117 mV of headroom. The core current goes as 1/(βp R²), so with bcs rsil the sink current and the level shift both grow, the gates drop to where the sinks leave saturation, and the sinks' output conductance compresses the trim. The shift is sized for ss_cold with wcs passives, the corner that needs the most. No fix is landed yet: the shift must follow the switch's VSG, not the resistor corner. The case stands in signoff/pending.
+
+## Ripple record that had not settled
+
+The ripple transient started from guessed levels of the chains, so the coupling capacitors
+moved their charge into the feed nodes as the LO started, and the feeds gave it back through
+R_iso C_dec (60 ns, 91 ns at ss_cold). The first stage's self-bias also took about 18 ns at
+1 GHz. At ss_cold and 1 GHz the pair bias still moved by 1.0 mV over the 200 ns window, and
+the 10 MHz figure rested on a cubic drift fit. The deck now starts each run from the state
+that the run before it ended in, with every node that holds charge in the LO path preset and
+the feeds set to the generator outputs, which is where they settle with no mean current
+through R_iso. The drift over the window is a figure of its own (ripple_drift), and the tone
+is taken over whole ripple periods with no fit. The 1.0 mV is from a scratch copy of the
+ripple deck at ss_cold that preset only the chain. The new deck reads 0.001 to 0.003 mV at
+tt and 0.03 mV at ss_cold (`signoff sim signoff/laiquad.toml ripple --corner tt -j 2`, and
+`--corner ss_cold`).
+
+## Partial preset that failed the operating point
+
+Holding only the chains' inputs and outputs (inp, inn, drvp, drvn) at their running levels
+left the stages between them to find a dc solution against the held nodes. At ss_cold and
+codes 0 and 127, gmin and source stepping both failed, ngspice fell back to its transient
+operating point, and that one ignores every .ic. The chains then started from their trip
+points and took about 25 ns to toggle at 2.7 GHz. Holding every node of the LO path (buffer,
+chain, gates, feeds and the load's outputs) lets the operating point converge at once. The
+figures are from scratch operating-point decks at ss_cold.
+
+## Numerical noise on the LO-period averages
+
+With reltol 1e-4 the LO-period averages of a pair at 2.7 GHz wander by 60 uV rms with a
+steady supply (tt), which is the beat that the first release saw in its ripple record. With
+reltol 3e-5 they wander by 10 uV for 1.3 times the run time, and with 1e-5 by 9 uV for twice
+the run time. The measured runs of the ripple bench take 3e-5 and the preset runs 1e-4. The
+figures are from 80 ns scratch runs at tt.
+
+## LO skew that stopped at a tenth of the period
+
+The harness widened lo_p's pulse by twice the skew and left lo_n alone. Once the skew passed
+half an edge (0.1 of the period), lo_n had risen before lo_p began to fall, the differential
+LO sat at zero in between, and a larger skew moved no crossing. At tt the skew search reached
+1.46 % at the gates with 52 ps. The harness now moves lo_p's fall and lo_n's rise together,
+which keeps the edges aligned up to 0.3 of the period, and tt reaches 1.58 % with 42 ps. The
+figures are from scratch copies of the ripple deck at tt.
+
+## Pair duty read through the codes' offset
+
+Codes 0 and 127 hold each pair 49 to 61 mV off balance, so the zero crossings of the pair's
+differential moved by about 2 % of a period with no skew at all (47.9 % at ss_cold, 2.7 GHz).
+The gates are ac-coupled, so a duty error of the drive cannot move the pair's mean, and the
+duty is taken about that mean. The 47.9 % is from a scratch skew deck at ss_cold.
+
+## Skew search read before the chain settled
+
+After a change of skew the first stage's self-bias settles in about 4 ns at ss_cold and
+8 ns at tt. A 24 ns preset run read half of the change at tt, and the secant step overshot.
+Each run now reads the duty in three windows of five periods and extrapolates the value they
+approach, and a run that lands in the band before it has settled to within 0.02 % is
+repeated at the same skew. Letting 0.04 % through at ss_cold raised the drift of the skewed
+record from 0.03 to 0.12 mV, because the chains were still moving the drive's mean when the
+measured run began. The figures are from scratch copies of the ripple deck at tt and from
+`signoff sim` runs of the ripple bench at ss_cold.
+
+## Source skew that the fast corners undo
+
+At ff_cold and ff_hot the self-biased first stage restores the duty of the LO. With 93 ps of
+skew (an LO duty of 75 %) the gates' pair duty is off by 0.33 % (ff_cold) and 0.20 %
+(ff_hot), and with 12 ps by 0.17 % and 0.12 % the other way. The skewed run of the ripple
+bench cannot reach the 1.5 % that duty_error allows there, so ripple_duty is missed at those
+corners and stands in signoff/pending. The figures are from scratch copies of the ripple deck
+that stop after the skew search.
+
+## Drive bench read during start-up
+
+lo2g7 recorded periods 68 to 80 of a run that started from guessed chain levels, which lie
+about 0.3 V off the first stage's self-bias at ss_cold. There the chains were still settling
+and the feeds were still taking back the coupling capacitors' start-up charge, so the duty
+error read 0.26 % where the settled drive gives 0.03 %. On mismatch sample 1 at ss_cold the
+operating point fell back to ngspice's transient one, which drops every .ic, and the record
+caught the chains starting: 7.0 % of duty error and 0.46 V of swing. The bench now takes the
+dc state with every node of the LO path held, runs 50 ns, and records from the state that run
+ended in with the feeds at the generator outputs. The eight ss_cold samples then read 0.05 to
+1.12 % (`signoff sim signoff/laiquad.toml lo2g7 --corner ss_cold -j 2`, before and after).
+
+## Ripple onset in the feeds
+
+The ripple starts with the measured run, and the feed nodes answer its first periods with a
+transient of their own that R_iso C_dec takes out. Its size follows the tone at the gates,
+so at ss_hot, where the skewed 2.7 GHz run moves the pair bias by 2.32 mV, the record drifts
+by 0.22 mV and ripple_drift is missed (`signoff sim signoff/laiquad.toml ripple --corner
+ss_hot -j 2`). The tone taken over whole periods is off by at most the drift over 2 pi, 35 uV
+there. No fix in the bench. The transient shrinks with the tone once the drive stops turning
+ripple into duty.
