@@ -52,51 +52,42 @@ The untrimmed code is 54 on every gate, the middle of the trim span.
 
 ## Results
 
-The figures below come from one whole run of `bash .ci/run` on commit 12066a2, in a fresh
-clone (`signoff run signoff/laiquad.toml`, 2026-12-22). Every figure is from transistors on
-the schematic. No block is drawn yet, so no figure is from an extracted layout, and the rows
-that name the extracted array are held on the schematic until then. Mismatch rows use
-eight fixed-seed samples.
+The trim array is drawn (layout/trim_array.py) and every bench of signoff/laiquad.toml
+simulates it extracted inside the otherwise schematic driver, from Magic's netlist with its
+1,904 unit fingers merged into 177 devices (`make extracted`). signoff/trim_array.toml signs
+off the array alone: zero DRC errors, an LVS match, the planted layout fault caught, and
+array_trim_step 0.59 to 0.77 mV over the five corners (SIGNOFF PASS, `signoff run
+signoff/trim_array.toml` in a fresh clone of commit ce0c7e4). The array is 40,405 um2.
 
-| Row | Limit | Worst | Where | Range over corners or samples |
+Each gate bias is now taken below its generator diode through an rsil level shift that
+carries the sink current, so the quad's folding sources stay saturated over the whole trim.
+The figures below come from `signoff sim signoff/laiquad.toml BENCH --corner ...` runs of
+this release, on the extracted array, with eight fixed-seed mismatch samples where a row has
+them. A whole `signoff run` of the driver in a fresh clone was started on commit ce0c7e4 and
+had not finished when these lines were written, so no figure here is from it.
+
+| Row | Limit | Worst | Where | Over corners or samples |
 |---|---|---|---|---|
-| Residual Voff after trim, worst pair, typical | ≤ 1 mV | 0.050 mV | tt sample 3 | 0.006 to 0.050 mV |
-| Residual Voff after trim, every sample and corner | ≤ 1 mV | 0.132 mV | ss_hot sample 2 | 0.004 to 0.132 mV |
-| Voff before trim, worst pair (reported) | none | 12.3 mV | ff_hot | 0.02 to 12.3 mV |
-| Trim range each way from code 54, least gate | ≥ 20 mV | 24.3 mV | ss_cold | 24.3 to 38.6 mV |
-| Largest trim step | ≤ 1.0 mV | 0.82 mV | ff_hot | 0.52 to 0.82 mV |
-| Smallest trim step (monotonic) | ≥ 0 | 0.29 mV | ss_cold | 0.29 to 0.45 mV |
-| Differential LO at the gates, 2.7 GHz | ≥ 0.4 V | 0.73 V | ss_cold | 0.73 to 0.90 V |
-| Gate bias moved by 10 mV, 10 MHz VDD ripple | ≤ 0.1 mV | 2.58 mV | ss_cold | 0.031 to 2.58 mV, missed at ss_cold and ss_hot |
-| Power, LO at 2.7 GHz, typical | ≤ 7.2 mW | 5.48 mW | tt | |
-| Power, LO at 997 MHz, typical | ≤ 7.2 mW | 3.82 mW | tt | |
-| Power, LO at rest, typical | ≤ 7.2 mW | 4.32 mW | tt | |
-| Bias settling after VDD reaches 1.08 V | ≤ 2 µs | 0.97 µs | ss_cold | 0.53 to 0.97 µs |
-| Bias core current after power-up | ≥ 1 µA | 13.8 µA | ss_hot | 13.8 to 31.0 µA |
-| Generator model against transistors, 128 codes | ≤ 0.2 mV | 0.0026 mV | ff_cold | 0.0010 to 0.0026 mV |
-| Pair duty error at 2.7 GHz over mismatch, typical | ≤ 1.5 % | 0.39 % | tt sample 6 | 0.03 to 0.39 % |
-| IIP2 after trim over untrimmed (stretch, model) | ≥ 20 dB | not built | | |
+| Trim range each way from code 54, least gate | >= 20 mV | 20.9 mV | ss_cold | 20.9 to 34.1 mV |
+| Largest trim step | <= 1.0 mV | 0.72 mV | ff_hot | 0.44 to 0.72 mV |
+| Smallest trim step (monotonic) | >= 0 | 0.25 mV | ss_cold | 0.25 to 0.41 mV |
+| Folding-source headroom over the codes (own row) | >= 50 mV | 57.9 mV | ss_cold | 57.9 to 232 mV |
+| Quad current change over the codes (own row) | <= 5 % | 3.7 % | ss_cold | 2.3 to 3.7 % |
+| Residual Voff after trim, tt | <= 1 mV | 0.062 mV | tt sample 1 | 0.002 to 0.062 mV |
+| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.61 V | ss_cold sample | 0.61 to 0.89 V |
+| Pair duty error at 2.7 GHz over mismatch (own row) | <= 1.5 % | 1.29 % | ss_cold sample 6 | 0.01 to 1.29 % |
+| Power, LO at 2.7 GHz, typical | <= 7.2 mW | 5.48 mW | tt | |
+| Power, LO at 997 MHz, typical | <= 7.2 mW | 3.83 mW | tt | |
+| Power, LO at rest, typical | <= 7.2 mW | 4.32 mW | tt | |
+| Bias settling after VDD reaches 1.08 V | <= 2 us | 1.08 us | ss_cold | 1.08 to 1.13 us |
+| Generator model against transistors | <= 0.2 mV | 0.0006 mV | tt | tt and ss_cold run |
 
-The ripple row is missed at the slow corners, where the chains turn VDD ripple into a change
-of drive duty (design review case 12), and stands in signoff/pending with its figures. The
-duty error row is the project's own and holds the skewed-LO case of the ripple bench.
-
-The same run also printed these figures, which no row bounds. With the LO at 997 MHz at tt,
-the swing is 0.93 V at 997 MHz and 1.07 V at 0.5 GHz, and the gate bias moves by at most
-0.049 mV (997 MHz) and 0.064 mV (0.5 GHz) against the LO at rest. After trim, each pair's
-offset with the LO running at 1 GHz, taken as its period-averaged differential drain current
-over its sensitivity to one code step, reads 1.1 to 5.9 mV at tt and up to 7.8 mV at ff_hot.
-It has opposite signs in the two pairs, because the timing errors are common to an LO phase
-and cancel at the double-balanced output. The rest power at ff_hot is above 7.2 mW (9.3 mW in an
-operating-point simulation at ff_hot made while the changed drive was reviewed), where no row
-bounds it.
-
-The trim of a sample characterises the four generators (code 0, every single bit and six
-mixed codes), measures both pairs' balance points and their cross-sensitivity at code 54,
-fits the generator law, searches the four codes that balance both pairs together, applies
-them on transistors and searches again from the measured currents, at most twice. Every
-ngspice run of a sample reads back the mismatch draw of the switching quad and the operating
-point at code 54, and the trim fails unless they agree between runs.
+Supply rejection is not met. With the reworked ripple bench, whose 2.7 GHz skew is searched
+until the gates carry 1.5 % or more of pair duty error, the first-release drive moves a
+pair's bias 0.26 mV at tt and 5.6 mV at ss_cold for 10 mV of ripple. The drive still switches
+where one input crosses a trip point that follows VDD. This and the other open items stand
+in signoff/pending with their figures, and doc/crossings.md holds the crossing runs, where
+the trim range at ss with bcs passives at 85 C is 16.3 mV.
 
 ## Use
 
@@ -111,8 +102,6 @@ The measurement and model tests:
 The whole check that CI runs (tables, tests, then the sign-off of every configuration, then the open items):
 
     bash .ci/run
-
-The run quoted above took 1785 s on 8 cores, most of it in the ripple bench at ff_cold.
 
 The sizing tables (gm/ID, ID/W, fT and gds of sg13_lv_nmos and sg13_lv_pmos, and an
 inverter's delay against its load) are written to build/tables/ by `make tables`.
