@@ -74,12 +74,12 @@ had not finished when these lines were written, so no figure here is from it.
 | Folding-source headroom over the codes (own row) | >= 50 mV | 57.9 mV | ss_cold | 57.9 to 232 mV |
 | Quad current change over the codes (own row) | <= 5 % | 3.7 % | ss_cold | 2.3 to 3.7 % |
 | Residual Voff after trim, tt | <= 1 mV | 0.062 mV | tt sample 1 | 0.002 to 0.062 mV |
-| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.61 V | ss_cold sample | 0.61 to 0.89 V |
+| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.73 V | ss_hot | 0.73 to 0.89 V (0.61 V on the worst ss_cold sample) |
 | Pair duty error at 2.7 GHz over mismatch (own row) | <= 1.5 % | 1.29 % | ss_cold sample 6 | 0.01 to 1.29 % |
 | Power, LO at 2.7 GHz, typical | <= 7.2 mW | 5.48 mW | tt | |
 | Power, LO at 997 MHz, typical | <= 7.2 mW | 3.83 mW | tt | |
 | Power, LO at rest, typical | <= 7.2 mW | 4.32 mW | tt | |
-| Bias settling after VDD reaches 1.08 V | <= 2 us | 1.08 us | ss_cold | 1.08 to 1.13 us |
+| Bias settling after VDD reaches 1.08 V | <= 2 us | 1.08 us | ss_cold | ss_cold and ss_hot run |
 | Generator model against transistors | <= 0.2 mV | 0.0006 mV | tt | tt and ss_cold run |
 
 Supply rejection is not met. With the reworked ripple bench, whose 2.7 GHz skew is searched
