@@ -180,3 +180,11 @@ by 0.22 mV and ripple_drift is missed (`signoff sim signoff/laiquad.toml ripple 
 ss_hot -j 2`). The tone taken over whole periods is off by at most the drift over 2 pi, 35 uV
 there. No fix in the bench. The transient shrinks with the tone once the drive stops turning
 ripple into duty.
+
+## Drive reworks that did not close supply rejection
+
+The second attempt at ripple_bias reworked the gate drive in scratch decks at ss_cold with the skewed 2.7 GHz LO. Weak cross-coupled inverters between the two chains' later stages made it worse (4.5 mV against 2.6 mV), because the chains were then neither free nor truly complementary. Cross-coupling all three stages latched the chains, and the swing fell to 0.15 V. A mirror-loaded differential converter for each phase, followed by inverters and a cross-coupled output latch, switched near the zero crossing of the differential LO and read 0.078 mV. However, it took 8.1 mW at tt with 58 % duty, and later variants that brought the power to 7.0 mW moved the ripple back up to 0.7 mV. None of these drives is in the product. The first-release chains remain, and ripple_bias stands in signoff/pending.
+
+## Generator model near its limit at ss_hot
+
+In the whole run of commit ce0c7e4, model_agreement read 0.092 mV at ss_hot against 0.2 mV, where the first release read 2.6 µV. Below the level shift the sinks run at about 0.17 V there. Their output conductance then makes the generator current follow the code, and the EKV law of a fixed current does not describe that. The row is met. Its margin will return once the shift stops pushing the sinks out of saturation, which is the same fix as the trim range at the slow crossing.
