@@ -28,28 +28,34 @@ xnb nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ; the tail's unit, 10 uA/um,
 
 * sink reference
 * a branch of its own, so the filter below stays outside the core loop
-xp4 nsink pg vdd vdd sg13_lv_pmos w=18.75u l=5.5u ng=19 ; copy of xp1, 20 uA
-xn3 nsink nsink vss vss sg13_lv_nmos w=32u l=4u ng=8 ; half of a sink
+xp4 nsink pg vdd vdd sg13_lv_pmos w=22.7u l=5.5u ng=23 ; xp1's fingers, 23 of 19, 24 uA, so the sinks give 48 uA and the slow corners keep their trim range
+xn3 nsink nsink vss vss sg13_lv_nmos w=64u l=4u ng=16 ; half of a sink
 
 * sink gate filter
-* the sink gates themselves are the filter capacitor, about 11 pF
-xrf nsink ngf vss rhigh w=0.5u l=2u ; about 6.5 kohm, 75 ns with the sink gates at tt, keeps settling inside 2 us at ss_cold
+* the sink gates themselves are the filter capacitor, about 22 pF
+xrf nsink ngf vss rhigh w=1u l=2.1u ; about 3.3 kohm, 75 ns with the sink gates at tt like the first filter, keeps settling inside 2 us at ss_cold
 
-* generator sinks, 40 uA each
-* the gates sit only 0.17 to 0.21 V above vss at the slow corners, so the sinks run near weak inversion for a
-* low saturation voltage and trade some output conductance for it
-xk1 vb1 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; 40 uA, twice xn3, vdsat 0.13 V at ss_cold and 0.18 V at ss_hot
-xk2 vb2 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; as xk1
-xk3 vb3 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; as xk1
-xk4 vb4 ngf vss vss sg13_lv_nmos w=64u l=4u ng=16 ; as xk1
+* generator sinks, 48 uA each
+* the gates sit only 0.15 to 0.2 V above vss at the slow corners, so the sinks run near weak inversion for a
+* low saturation voltage. Below about 0.17 V a wide sink holds its current better than a narrow one of the same area.
+xk1 vb1 ngf vss vss sg13_lv_nmos w=128u l=4u ng=32 ; 48 uA, twice xn3, vdsat 0.12 V at ss_cold and 0.17 V at ss_hot_bcs
+xk2 vb2 ngf vss vss sg13_lv_nmos w=128u l=4u ng=32 ; as xk1
+xk3 vb3 ngf vss vss sg13_lv_nmos w=128u l=4u ng=32 ; as xk1
+xk4 vb4 ngf vss vss sg13_lv_nmos w=128u l=4u ng=32 ; as xk1
 
 * gate bias level shift
-* the sink current through rsil drops each gate bias below its diode, so the quad's folding
-* sources keep their saturation headroom. rsil makes the drop follow 1/(beta_p R) like the trim law.
-xls1 vd1 vb1 vss rsil w=0.5u l=500u ; 6.9 kohm, 0.27 V at tt, sized for ss_cold where the sink current is lowest
-xls2 vd2 vb2 vss rsil w=0.5u l=500u ; as xls1
-xls3 vd3 vb3 vss rsil w=0.5u l=500u ; as xls1
-xls4 vd4 vb4 vss rsil w=0.5u l=500u ; as xls1
+* the sink current through each shift drops the gate bias below its diode, so the quad's folding sources
+* keep their saturation headroom. With bcs passives the core current rises and the diode's vsg with it,
+* so a rhigh part, which falls further than rsil at bcs, takes back part of that drop. rsil keeps the
+* shift rising with temperature as the folding sources need.
+xls1 vd1 vm1 vss rsil w=0.5u l=197.6u ; 2.7 kohm, the temperature part of the shift
+xlh1 vm1 vb1 vss rhigh w=2u l=3.04u ; 2.2 kohm, 0.24 V with xls1 at tt, sized between ss_hot headroom and ss_hot_bcs trim range
+xls2 vd2 vm2 vss rsil w=0.5u l=197.6u ; as xls1
+xlh2 vm2 vb2 vss rhigh w=2u l=3.04u ; as xlh1
+xls3 vd3 vm3 vss rsil w=0.5u l=197.6u ; as xls1
+xlh3 vm3 vb3 vss rhigh w=2u l=3.04u ; as xlh1
+xls4 vd4 vm4 vss rsil w=0.5u l=197.6u ; as xls1
+xlh4 vm4 vb4 vss rhigh w=2u l=3.04u ; as xlh1
 
 * estimated wire loads
 cwpg pg vss 5f
@@ -60,6 +66,10 @@ cwvd1 vd1 vss 5f
 cwvd2 vd2 vss 5f
 cwvd3 vd3 vss 5f
 cwvd4 vd4 vss 5f
+cwvm1 vm1 vss 2f
+cwvm2 vm2 vss 2f
+cwvm3 vm3 vss 2f
+cwvm4 vm4 vss 2f
 cwnbias nbias vss 10f
 cwrun run vss 2f
 cwstop stop vss 2f

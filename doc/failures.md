@@ -188,3 +188,38 @@ The second attempt at ripple_bias reworked the gate drive in scratch decks at ss
 ## Generator model near its limit at ss_hot
 
 In the whole run of commit ce0c7e4, model_agreement read 0.092 mV at ss_hot against 0.2 mV, where the first release read 2.6 µV. Below the level shift the sinks run at about 0.17 V there. Their output conductance then makes the generator current follow the code, and the EKV law of a fixed current does not describe that. The row is met. Its margin will return once the shift stops pushing the sinks out of saturation, which is the same fix as the trim range at the slow crossing.
+
+## Shorter rsil shift against the slow crossing
+
+Shortening the 6.9 kΩ rsil shift raises every gate, and the slow corners then pull in opposite
+directions. At 450 µm of rsil the folding sources at ss_hot keep 53.5 mV of headroom, but the
+trim range at ss with bcs passives at 85 °C is still 19.4 mV. At 400 µm that range is 23.1 mV,
+while the headroom at ss_hot falls to 37.1 mV. An rsil shift drops about the same voltage at both
+resistor corners, because the core runs near weak inversion and its current times R is nearly
+fixed. With bcs passives the extra current raises the diode's vsg by about 50 mV, and the
+shift does not follow it. The figures are from scratch operating-point sweeps of codes 0 to 127
+with the driver and the load.
+
+## Output conductance of the sinks, not their saturation voltage
+
+With their drains held at 0.6 V, the sinks give a trim range of 26 to 41 mV over the corners
+and crossings, and 37.4 mV at ss_hot_bcs where the real ones gave 16.3 mV. A 64 µm by 4 µm sink
+at 30 µA loses 9 to 11 % of its current from 0.6 V down to 0.3 V, and the other sizes tried
+lose 7 to 18 %. Below about 0.17 V the loss steepens, and there a wider sink
+of the same area holds its current better. The gate compresses its trim by about 1/(1 + go/I x
+(I R + I/gm)), where I R is the shift, so go/I near 0.5 per volt costs about a sixth of the span
+even with the sinks above their saturation voltage. Sinks of 128 µm by 8 µm gained 0.5 mV at
+ss_cold and lost 0.6 mV at ss_hot_bcs, where the gates sat lower. The figures are from scratch
+sweeps of one sink's current against its drain voltage, and from the sweeps above.
+
+## rhigh in the shift with the first sinks
+
+Putting 45 % of the shift in rhigh, which falls to 0.60 of its wcs value at bcs against 0.76
+for rsil, raised the gates by 22 mV at ss with bcs passives, and the trim range there rose from
+16.3 to 21.0 mV. The rhigh part also falls with temperature where rsil rises, so the cold gates
+sat lower and the trim range at ss_cold fell from 20.9 to 20.2 mV. The sinks were then made
+wider (128 µm by 4 µm, with the filter resistor halved to keep its time constant) and the sink
+current raised by a fifth (48 µA), which gives 21.9 mV at ss_cold, 23.9 mV at ss_hot_bcs and
+58.2 mV of headroom at ss_hot (`signoff sim signoff/laiquad.toml trimsweep -j 2` and
+`signoff sim bench/crossings.toml trimsweep -j 2`). The generator model's error at ss_hot fell
+from 0.092 to 0.032 mV (`signoff sim signoff/laiquad.toml model --corner ss_hot -j 2`).
