@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/laiquad.toml
 ARRAY_CONFIG := signoff/trim_array.toml
 
-.PHONY: all venv tables test trim layout extracted signoff ci crossings clean
+.PHONY: all venv tables test trim layout extracted signoff ci crossings running clean
 
 all: test signoff
 
@@ -36,6 +36,10 @@ signoff: venv extracted
 # once, outside CI: the shortest bench of each block at the crossings, written to doc/crossings.md
 crossings: venv
 	bash bench/crossings.sh
+
+# once, outside CI: the offset in operation on the trimmed codes at tt, written to doc/running.md
+running: venv extracted
+	bash bench/running.sh
 
 ci: tables test signoff
 	@echo "open items (signoff/pending):"

@@ -1,6 +1,7 @@
 """Trim of one mismatch sample on transistors: characterise, search, apply, measure.
 
 Run by signoff as a command bench, once for each corner and sample, from the project root.
+With --running it also measures each pair's offset with the LO running on the trimmed codes.
 """
 
 import os
@@ -228,7 +229,10 @@ def same_draw():
     return len(runs)
 
 
-def main():
+def main(arguments):
+    unknown = [argument for argument in arguments if argument != "--running"]
+    if unknown:
+        raise TrimError(f"unknown arguments: {' '.join(unknown)}")
     env = environment()
     generators, balance, untrimmed = characterise(env)
     target = balance.balance()
@@ -248,8 +252,6 @@ def main():
         codes = model.search_codes(gates_model, aim, balance.matrix)
 
     model_error = max(abs(gates[k] - gates_model[k][codes[k]]) for k in range(4))
-    running_codes = lo_running(env, codes)
-    voff_running = running_codes * steps
 
     print(f"draw_runs = {same_draw()}")
     for gate, code in enumerate(codes, start=1):
@@ -261,16 +263,19 @@ def main():
     print(f"residual_b_mv = {residual[1] * 1e3:.5g}")
     print(f"residual_mv = {np.max(np.abs(residual)) * 1e3:.5g}")
     print(f"model_gate_error_mv = {model_error * 1e3:.5g}")
-    print(f"voff_running_a_mv = {voff_running[0] * 1e3:.5g}")
-    print(f"voff_running_b_mv = {voff_running[1] * 1e3:.5g}")
-    print(f"voff_running_mv = {np.max(np.abs(voff_running)) * 1e3:.5g}")
+
+    if "--running" in arguments:
+        voff_running = lo_running(env, codes) * steps
+        print(f"voff_running_a_mv = {voff_running[0] * 1e3:.5g}")
+        print(f"voff_running_b_mv = {voff_running[1] * 1e3:.5g}")
+        print(f"voff_running_mv = {np.max(np.abs(voff_running)) * 1e3:.5g}")
 
 
 runs = []
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (TrimError, measure.MeasureError, ValueError, np.linalg.LinAlgError) as error:
         print(f"trim failed: {error}", file=sys.stderr)
         sys.exit(1)
