@@ -48,7 +48,7 @@ The untrimmed code is 54 on every gate, the middle of the trim span.
 | bench/ | ngspice testbenches, the mixer load, the shared harness and the crossing runs |
 | laiquad/ | sizing tables, measurements, generator model and code search, the trim bench, the finger merge of the extracted array |
 | signoff/ | sign-off configurations of the driver and of the drawn array, the locked specification rows and the open items |
-| doc/ | design review table, design failures, crossing results and the array layout picture |
+| doc/ | design review table, design failures, crossing results, the offset in operation and the array layout picture |
 
 ## Results
 
@@ -59,8 +59,10 @@ off the array alone: zero DRC errors, an LVS match, the planted layout fault cau
 array_trim_step 0.59 to 0.77 mV over the five corners (SIGNOFF PASS, `signoff run
 signoff/trim_array.toml` in a fresh clone of commit ce0c7e4). The array is 40,405 um2.
 
-Each gate bias is now taken below its generator diode through an rsil level shift that
-carries the sink current, so the quad's folding sources stay saturated over the whole trim.
+Each gate bias is taken below its generator diode through a level shift of rsil and rhigh
+in series that carries the 48 uA sink current, so the quad's folding sources stay saturated
+over the whole trim. The rhigh part falls further than rsil with bcs passives, which keeps the
+trim range at ss with bcs passives at 85 C (doc/crossings.md).
 The figures below come from the whole `signoff run signoff/laiquad.toml` of `bash .ci/run`
 in a fresh clone of commit ce0c7e4 (SIGNOFF OPEN, 15 of 18 rows met, 2449 s on 8 cores). The
 trim array is extracted and the rest of the driver is schematic. Mismatch rows use eight
@@ -101,6 +103,16 @@ the trim range at ss with bcs passives at 85 C is 16.3 mV.
 The trim of one mismatch sample at the typical corner, on transistors:
 
     make trim
+
+The offset in operation on the trimmed codes of the eight typical samples, with the LO at
+1 GHz, written to doc/running.md (too long for CI):
+
+    make running
+
+The shortest bench of each block at the crossings of the locked corners, written to
+doc/crossings.md:
+
+    make crossings
 
 The measurement and model tests:
 

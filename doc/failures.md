@@ -88,7 +88,7 @@ With the merged netlist named in the array's `extracted` key, `signoff extract` 
 
 ## Trim range lost at the slow crossing with bcs passives
 
-At ss with bcs passives at 85 °C the trim range fell to 16.3 mV against 20 mV (`make crossings`), while the folding sources kept 117 mV of headroom. The core current goes as 1/(βp R²), so with bcs rsil the sink current and the level shift both grow, the gates drop to where the sinks leave saturation, and the sinks' output conductance compresses the trim. The shift is sized for ss_cold with wcs passives, the corner that needs the most. No fix is landed yet: the shift must follow the switch's VSG, not the resistor corner. The case stands in signoff/pending.
+At ss with bcs passives at 85 °C the trim range fell to 16.3 mV against 20 mV (`make crossings`), while the folding sources kept 117 mV of headroom. The core current goes as 1/(βp R²), so with bcs rsil the sink current and the level shift both grow, the gates drop to where the sinks leave saturation, and the sinks' output conductance compresses the trim. The shift is sized for ss_cold with wcs passives, the corner that needs the most. The fix, part rhigh in the shift with wider sinks at 48 µA, is in the note "rhigh in the shift with the first sinks" below.
 
 ## Ripple record that had not settled
 
@@ -187,7 +187,7 @@ The second attempt at ripple_bias reworked the gate drive in scratch decks at ss
 
 ## Generator model near its limit at ss_hot
 
-In the whole run of commit ce0c7e4, model_agreement read 0.092 mV at ss_hot against 0.2 mV, where the first release read 2.6 µV. Below the level shift the sinks run at about 0.17 V there. Their output conductance then makes the generator current follow the code, and the EKV law of a fixed current does not describe that. The row is met. Its margin will return once the shift stops pushing the sinks out of saturation, which is the same fix as the trim range at the slow crossing.
+In the whole run of commit ce0c7e4, model_agreement read 0.092 mV at ss_hot against 0.2 mV, where the first release read 2.6 µV. Below the level shift the sinks run at about 0.17 V there. Their output conductance then makes the generator current follow the code, and the EKV law of a fixed current does not describe that. The row is met. With the wider sinks and the part-rhigh shift of the note "rhigh in the shift with the first sinks" it reads 0.032 mV there.
 
 ## Shorter rsil shift against the slow crossing
 
@@ -223,3 +223,26 @@ current raised by a fifth (48 µA), which gives 21.9 mV at ss_cold, 23.9 mV at s
 58.2 mV of headroom at ss_hot (`signoff sim signoff/laiquad.toml trimsweep -j 2` and
 `signoff sim bench/crossings.toml trimsweep -j 2`). The generator model's error at ss_hot fell
 from 0.092 to 0.032 mV (`signoff sim signoff/laiquad.toml model --corner ss_hot -j 2`).
+
+## Differential converters that the slow corners could not carry
+
+The third attempt at ripple_bias replaced the self-biased first stages. A single CML pair in
+the buffer (1.0 mA, 350 Ω loads) fed a mirror-loaded differential converter for each phase
+(tails of 0.8 mA from nbias), followed by three inverters. In scratch decks with the skewed
+2.7 GHz LO (5.5 ps) and the ripple applied at both signs, so that the drift cancels, pair A
+moved by 33 µV at tt, 51 µV at ff_cold and 49 µV at ff_hot, and `signoff sim signoff/laiquad.toml
+lo2g7 --samples 0` read 6.14 mW and 0.82 V of swing at tt. At ss_cold it read 0.95 mV and at
+ss_hot 9.3 mV, with 0.61 V of swing and 55.8 % duty at the gates. Stepping vdd by 10 mV at
+ss_cold showed the cause. The converter outputs moved 0.36 % of duty, alike in both phases,
+but each inverter then added 0.4 to 1.5 %, and the two phases differed because the skew gives
+them different pulse widths on edges of 40 to 70 ps (20 to 80 %). The drive means differed by
+11 mV per 10 mV of supply there, against the 1.4 mV that 0.1 mV at the gates allows. An output
+latch, latches on the middle and last stages, more converter current, a 2:1 PMOS ratio and a
+chain of two inverters read between 10 and 73 mV. Two other fronts failed earlier. A cross-coupled DCVS
+stage fed by the buffer could not pull up against an NMOS held at the CML low level of 0.47 V
+at ss_cold, and a pair with a cross-coupled PMOS load settled with both outputs low. A CML last
+stage rejects the supply by construction, because its tail and loads do not follow vdd, but at
+2.6 mA and 250 Ω it swung 0.48 V peak to peak at the drive at ss_cold and 0.39 V at ss_hot,
+which leaves 0.33 V of differential swing at the gates against the 0.4 V of lo_swing. None of
+these drives is in the product. The first-release chains remain, and ripple_bias stands in
+signoff/pending as out of reach after three attempts.
