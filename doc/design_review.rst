@@ -65,8 +65,8 @@ is not built yet, the case stands in ``signoff/pending``.
        capacitances) differ from gate to gate, and after a static trim the running
        offsets at tt read 1.1 to 5.9 mV per pair, with both pairs of the same sign in five
        of eight samples, so they add at the IF output (i1 - i2 + i3 - i4).
-     - trim prints voff_running_mv, each pair's offset with the LO running at 1 GHz at
-       the trimmed codes. A trim that nulls the offset in operation, and the IIP2 model,
+     - ``make running`` records voff_running_mv (doc/running.md), each pair's offset with
+       the LO running at 1 GHz at the trimmed codes. A trim that nulls the offset in operation, and the IIP2 model,
        come with the third release (review case R4 below).
    * - 5
      - The pairs share their loads, so pair B's imbalance moves pair A's balance. A
@@ -163,9 +163,10 @@ Review of the first release
 
 The landed first release was read again from its netlists and from one whole CI run. The
 cases below are numbered as in that review. Figures for R2 come from ``signoff sim`` runs of
-trimsweep at each corner, for R3 from ``signoff run signoff/trim_array.toml`` and a timed
-``signoff sim`` of lo2g7 at tt, and for R1 and R5 from ``signoff sim`` runs of the reworked
-ripple bench on the first-release drive.
+trimsweep at each corner and from ``make crossings``, for R3 from ``signoff run
+signoff/trim_array.toml`` and a timed ``signoff sim`` of lo2g7 at tt, for R4 from ``make
+running``, for R5 from ``signoff sim`` runs of the reworked ripple bench on the first-release
+drive, and for R1 from those runs and from scratch decks of the drives that were tried.
 
 .. list-table::
    :header-rows: 1
@@ -181,23 +182,30 @@ ripple bench on the first-release drive.
        bias moves 2.58 mV, and 113 uV without the skew. Once the skew is set from the duty
        at the gates, the miss is 5.58 mV at ss_cold and 0.26 mV at tt.
      - breaks ripple_bias
-     - Not fixed in this release. Each phase must switch on the zero crossing of the
-       differential LO. A drive with a mirror-loaded converter per phase and a
-       cross-coupled output latch reached 0.078 mV at ss_cold in scratch runs, at 8.1 mW
-       and 58 % duty at tt, and was not landed.
-     - ripple_bias and ripple_duty (ripple) at every corner. Both stand in
-       ``signoff/pending`` with their figures.
+     - Out of reach after three recorded attempts (the design failure notes "Feed node
+       not an AC ground at 10 MHz", "Drive reworks that did not close supply rejection" and
+       "Differential converters that the slow corners could not carry"). Converters that
+       switch on the zero crossing of the differential LO read 33 to 51 uV at tt and the
+       ff corners in scratch runs, but at ss and 1.08 V each following inverter turns
+       10 mV of supply into 0.4 to 1.5 % of duty, and the skewed phases differ, so ss_cold
+       read 0.95 mV and ss_hot 9.3 mV. A CML last stage left 0.33 V of swing at the gates
+       at ss_cold. The first-release chains remain, and in the CI run of commit 6fe627c
+       they read 0.30 mV at tt and 5.67 mV at ss_cold.
+     - ripple_bias, ripple_duty and ripple_drift (ripple) at every corner. All three
+       stand in ``signoff/pending`` with their figures.
    * - R2
      - The gate bias pushes the quad's folding sources into triode. At code 54 the gates
        sit at 0.559 V at tt and the quad current falls 15 % (tt) from code 0 to 127.
      - the driver does not fit its load
-     - An rsil level shift of 6.9 kOhm below each generator diode carries the sink
-       current and drops the gate bias 0.2 to 0.3 V, sized for ss_cold. The sinks are
-       64 um by 4 um so that they stay saturated at 0.17 V. The folding sources keep 58 mV
-       above their saturation voltage at ss_cold and 142 mV at tt, and the quad current
-       moves at most 3.7 % over the codes.
+     - A level shift below each generator diode, 2.7 kOhm of rsil in series with
+       2.2 kOhm of rhigh, carries the 48 uA sink current and drops the gate bias about
+       0.24 V at tt. The rhigh part falls further with bcs passives, where the core
+       current rises. The sinks are 128 um by 4 um so that they hold their current at
+       0.17 V. The folding sources keep 58 mV above their saturation voltage at ss_hot and
+       143 mV at tt, the quad current moves at most 3.4 % over the codes, and the trim
+       range is 21.9 mV at ss_cold and 23.9 mV at ss with bcs passives at 85 C.
      - quad_headroom (at least 50 mV) and quad_current_trim (at most 5 %), trimsweep at
-       every corner and at the crossings.
+       every corner and at the crossings (``make crossings``).
    * - R3
      - The array extracts to about 1,650 MOS, one a finger, against about 210 in the rest
        of the driver.
@@ -206,6 +214,8 @@ ripple bench on the first-release drive.
        fingers merged (laiquad/merge_fingers.py). It holds 177 devices for Magic's 1,904
        fingers and all of Magic's capacitance, and LVS matches it against the schematic.
        lo2g7 at tt takes 33 s on it against 28 s on the schematic and 340 s unmerged.
+       The trim bench's three LO transients a sample, most of CI's time, moved to ``make
+       running``, and CI took 1096 s in a fresh clone of commit 6fe627c.
      - lvs and pex (signoff/trim_array.toml); every bench of signoff/laiquad.toml runs
        on it. ``tests/test_merge_fingers.py``.
    * - R4
@@ -214,7 +224,8 @@ ripple bench on the first-release drive.
        sign in both pairs.
      - the IIP2 gain cannot reach 20 dB on these codes
      - The trim on the offset in operation comes with the third release.
-     - Listed in ``signoff/pending``. trim prints voff_running_mv.
+     - Listed in ``signoff/pending``. ``make running`` records voff_running_mv on the
+       trimmed codes of the eight tt samples, 1.05 to 6.27 mV.
    * - R5
      - The ripple record is not settled. At ss_cold the pair bias drifts 1.3 mV across
        the 200 ns window, and the 10 MHz figure rests on a cubic drift fit.
@@ -222,5 +233,5 @@ ripple bench on the first-release drive.
      - Each ripple run starts from the state the run before it ended in, the tone is
        taken over whole ripple periods with no fit, and the drift over the window is
        printed and bounded.
-     - ripple_drift (ripple) at every corner. The miss at ss_hot stands in
+     - ripple_drift (ripple) at every corner. The misses at ss_hot and ff_hot stand in
        ``signoff/pending``.

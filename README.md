@@ -57,46 +57,50 @@ simulates it extracted inside the otherwise schematic driver, from Magic's netli
 1,904 unit fingers merged into 177 devices (`make extracted`). signoff/trim_array.toml signs
 off the array alone: zero DRC errors, an LVS match, the planted layout fault caught, and
 array_trim_step 0.59 to 0.77 mV over the five corners (SIGNOFF PASS, `signoff run
-signoff/trim_array.toml` in a fresh clone of commit ce0c7e4). The array is 40,405 um2.
+signoff/trim_array.toml` in the CI run of commit 6fe627c). The array is 40,405 um2.
 
 Each gate bias is taken below its generator diode through a level shift of rsil and rhigh
 in series that carries the 48 uA sink current, so the quad's folding sources stay saturated
 over the whole trim. The rhigh part falls further than rsil with bcs passives, which keeps the
 trim range at ss with bcs passives at 85 C (doc/crossings.md).
+
 The figures below come from the whole `signoff run signoff/laiquad.toml` of `bash .ci/run`
-in a fresh clone of commit ce0c7e4 (SIGNOFF OPEN, 15 of 18 rows met, 2449 s on 8 cores). The
-trim array is extracted and the rest of the driver is schematic. Mismatch rows use eight
-fixed-seed samples.
+in a fresh clone of commit 6fe627c (SIGNOFF OPEN, 15 of 18 rows met, CI wall time 1096 s on 8
+cores). The trim array is extracted and the rest of the driver is schematic. Mismatch rows
+use eight fixed-seed samples.
 
 | Row | Limit | Worst | Where | Over corners or samples |
 |---|---|---|---|---|
-| Residual Voff after trim, typical | <= 1 mV | 0.061 mV | tt sample 8 | 0.002 to 0.061 mV |
-| Residual Voff after trim, every sample and corner | <= 1 mV | 0.137 mV | ff_cold sample 8 | 0.0006 to 0.137 mV |
-| Voff before trim (reported) | none | 17.8 mV | | 0.44 to 17.8 mV |
-| Trim range each way from code 54, least gate | >= 20 mV | 20.9 mV | ss_cold | 20.9 to 34.1 mV |
-| Largest trim step | <= 1.0 mV | 0.72 mV | ff_hot | 0.44 to 0.72 mV |
-| Smallest trim step (monotonic) | >= 0 | 0.25 mV | ss_cold | 0.25 to 0.41 mV |
-| Folding-source headroom over the codes (own row) | >= 50 mV | 57.9 mV | ss_cold | 57.9 to 232 mV |
-| Quad current change over the codes (own row) | <= 5 % | 3.7 % | ss_cold | 2.3 to 3.7 % |
-| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.73 V | ss_hot | 0.73 to 0.89 V |
-| Pair duty error at 2.7 GHz over mismatch (own row) | <= 1.5 % | 1.29 % | ss_cold sample 6 | 0.01 to 1.29 % |
-| Gate bias moved by 10 mV, 10 MHz VDD ripple | <= 0.1 mV | 5.66 mV | ss_cold | 0.197 to 5.66 mV, missed at every corner |
+| Residual Voff after trim, typical | <= 1 mV | 0.100 mV | tt sample 2 | 0.005 to 0.100 mV |
+| Residual Voff after trim, every sample and corner | <= 1 mV | 0.100 mV | tt sample 2 | 0.003 to 0.100 mV |
+| Voff before trim (reported) | none | 12.1 mV | | 1.0 to 12.1 mV |
+| Trim range each way from code 54, least gate | >= 20 mV | 21.9 mV | ss_cold | 21.9 to 38.1 mV |
+| Largest trim step | <= 1.0 mV | 0.81 mV | ff_hot | 0.46 to 0.81 mV |
+| Smallest trim step (monotonic) | >= 0 | 0.26 mV | ss_cold | 0.26 to 0.45 mV |
+| Folding-source headroom over the codes (own row) | >= 50 mV | 58.2 mV | ss_hot | 58.2 to 231 mV |
+| Quad current change over the codes (own row) | <= 5 % | 3.4 % | ss_cold | 2.8 to 3.4 % |
+| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.73 V | ss_cold | 0.73 to 0.89 V |
+| Pair duty error at 2.7 GHz over mismatch (own row) | <= 1.5 % | 1.22 % | ss_cold sample 8 | 0.03 to 1.22 % |
+| Gate bias moved by 10 mV, 10 MHz VDD ripple | <= 0.1 mV | 5.67 mV | ss_cold | 0.203 to 5.67 mV, missed at every corner |
 | Duty error the skewed ripple run reaches (own row) | >= 1.5 % | 0.20 % | ff_hot | missed at ff_cold and ff_hot |
-| Drift of the ripple record (own row) | <= 0.1 mV | 0.30 mV | ss_hot | missed at ss_hot and ff_hot |
-| Power, LO at 2.7 GHz, typical | <= 7.2 mW | 5.49 mW | tt | |
-| Power, LO at 997 MHz, typical | <= 7.2 mW | 3.83 mW | tt | |
-| Power, LO at rest, typical | <= 7.2 mW | 4.32 mW | tt | |
-| Bias settling after VDD reaches 1.08 V | <= 2 us | 1.10 us | ss_hot | 0.66 to 1.10 us |
+| Drift of the ripple record (own row) | <= 0.1 mV | 0.26 mV | ss_hot | missed at ss_hot and ff_hot |
+| Power, LO at 2.7 GHz, typical | <= 7.2 mW | 5.54 mW | tt | |
+| Power, LO at 997 MHz, typical | <= 7.2 mW | 3.88 mW | tt | |
+| Power, LO at rest, typical | <= 7.2 mW | 4.37 mW | tt | |
+| Bias settling after VDD reaches 1.08 V | <= 2 us | 1.08 us | ss_cold | 0.65 to 1.08 us |
 | Bias core current after power-up | >= 1 uA | 13.8 uA | ss_hot | 13.8 to 31.0 uA |
-| Generator model against transistors, 128 codes | <= 0.2 mV | 0.092 mV | ss_hot | 0.0002 to 0.092 mV |
+| Generator model against transistors, 128 codes | <= 0.2 mV | 0.032 mV | ss_hot | 0.0007 to 0.032 mV |
 | IIP2 after trim over untrimmed (stretch, model) | >= 20 dB | not built | | |
 
-Supply rejection is not met. With the reworked ripple bench, whose 2.7 GHz skew is searched
-until the gates carry 1.5 % or more of pair duty error, the first-release drive moves a
-pair's bias 0.27 mV at tt and 5.66 mV at ss_cold for 10 mV of ripple. The drive still switches
-where one input crosses a trip point that follows VDD. This and the other open items stand
-in signoff/pending with their figures, and doc/crossings.md holds the crossing runs, where
-the trim range at ss with bcs passives at 85 C is 16.3 mV.
+Supply rejection is not met, and it stands in signoff/pending as out of reach after three
+attempts. With the ripple bench's 2.7 GHz skew searched until the gates carry 1.5 % or more
+of pair duty error, the first-release drive moves a pair's bias 0.30 mV at tt and 5.67 mV at
+ss_cold for 10 mV of ripple, and 0.013 to 0.045 mV with the LO at 1 GHz. Drives that switch
+on the zero crossing of the differential LO met the row at tt and the ff corners in scratch
+runs, but at ss and 1.08 V their inverters turn supply ripple into duty again (design
+failures, "Differential converters that the slow corners could not carry"). The other open
+items stand in signoff/pending with their figures. doc/crossings.md holds the crossing runs
+(every row met) and doc/running.md the offset in operation on the trimmed codes.
 
 ## Use
 
