@@ -1,3 +1,5 @@
+import pytest
+
 from laiquad import trim
 
 
@@ -15,3 +17,8 @@ def test_stepped_moves_one_gate_of_each_pair():
     stepped_a, stepped_b = trim.stepped([127, 40, 12, 90])
     assert stepped_a == [126, 40, 12, 90]
     assert stepped_b == [127, 40, 13, 90]
+
+
+def test_unknown_argument_fails_before_any_run():
+    with pytest.raises(trim.TrimError, match="unknown arguments: --runing"):
+        trim.main(["--runing"])
