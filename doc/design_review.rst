@@ -66,8 +66,8 @@ is not built yet, the case stands in ``signoff/pending``.
        offsets at tt read 1.1 to 5.9 mV per pair, with both pairs of the same sign in five
        of eight samples, so they add at the IF output (i1 - i2 + i3 - i4).
      - ``make running`` records voff_running_mv (doc/running.md), each pair's offset with
-       the LO running at 1 GHz at the trimmed codes. A trim that nulls the offset in operation, and the IIP2 model,
-       come with the third release (review case R4 below).
+       the LO running at 1 GHz at the trimmed codes. A trim that nulls the offset in
+       operation, and the IIP2 model, come with the third release (review case R4 below).
    * - 5
      - The pairs share their loads, so pair B's imbalance moves pair A's balance. A
        sample at +4.5 mV and -4.5 mV keeps 0.66 mV after a trim of one pair at a time.

@@ -102,6 +102,13 @@ failures, "Differential converters that the slow corners could not carry"). The 
 items stand in signoff/pending with their figures. doc/crossings.md holds the crossing runs
 (every row met) and doc/running.md the offset in operation on the trimmed codes.
 
+The trim of a sample characterises the four generators (code 0, every single bit and six
+mixed codes), measures both pairs' balance points and their cross-sensitivity at code 54,
+fits the generator law, searches the four codes that balance both pairs together, applies
+them on transistors and searches again from the measured currents, at most twice. Every
+ngspice run of a sample reads back the mismatch draw of the switching quad and the operating
+point at code 54, and the trim fails unless they agree between runs.
+
 ## Use
 
 The trim of one mismatch sample at the typical corner, on transistors:

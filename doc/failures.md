@@ -226,23 +226,32 @@ from 0.092 to 0.032 mV (`signoff sim signoff/laiquad.toml model --corner ss_hot 
 
 ## Differential converters that the slow corners could not carry
 
-The third attempt at ripple_bias replaced the self-biased first stages. A single CML pair in
-the buffer (1.0 mA, 350 Ω loads) fed a mirror-loaded differential converter for each phase
-(tails of 0.8 mA from nbias), followed by three inverters. In scratch decks with the skewed
-2.7 GHz LO (5.5 ps) and the ripple applied at both signs, so that the drift cancels, pair A
-moved by 33 µV at tt, 51 µV at ff_cold and 49 µV at ff_hot, and `signoff sim signoff/laiquad.toml
-lo2g7 --samples 0` read 6.14 mW and 0.82 V of swing at tt. At ss_cold it read 0.95 mV and at
-ss_hot 9.3 mV, with 0.61 V of swing and 55.8 % duty at the gates. Stepping vdd by 10 mV at
-ss_cold showed the cause. The converter outputs moved 0.36 % of duty, alike in both phases,
-but each inverter then added 0.4 to 1.5 %, and the two phases differed because the skew gives
-them different pulse widths on edges of 40 to 70 ps (20 to 80 %). The drive means differed by
-11 mV per 10 mV of supply there, against the 1.4 mV that 0.1 mV at the gates allows. An output
-latch, latches on the middle and last stages, more converter current, a 2:1 PMOS ratio and a
-chain of two inverters read between 10 and 73 mV. Two other fronts failed earlier. A cross-coupled DCVS
-stage fed by the buffer could not pull up against an NMOS held at the CML low level of 0.47 V
-at ss_cold, and a pair with a cross-coupled PMOS load settled with both outputs low. A CML last
-stage rejects the supply by construction, because its tail and loads do not follow vdd, but at
-2.6 mA and 250 Ω it swung 0.48 V peak to peak at the drive at ss_cold and 0.39 V at ss_hot,
-which leaves 0.33 V of differential swing at the gates against the 0.4 V of lo_swing. None of
-these drives is in the product. The first-release chains remain, and ripple_bias stands in
-signoff/pending as out of reach after three attempts.
+The third attempt at ripple_bias fed a mirror-loaded differential converter for each phase
+(0.8 mA tails from nbias) from a single CML pair (1.0 mA, 350 Ω loads), followed by three
+inverters. Scratch decks with the skewed 2.7 GHz LO (5.5 ps) and the ripple at both signs,
+so that the drift cancels, read 33 µV at tt, 51 µV at ff_cold and 49 µV at ff_hot, and
+`signoff sim signoff/laiquad.toml lo2g7 --corner tt --samples 0` read 6.14 mW and 0.82 V of
+swing. At ss_cold the same decks read 0.95 mV, and at ss_hot 9.3 mV with 0.61 V of swing.
+The cause, from a 10 mV step of vdd at ss_cold: the converter outputs moved 0.36 % of duty,
+alike in both phases, but each inverter added 0.4 to 1.5 %. The skew gives the two phases
+different pulse widths on 40 to 70 ps edges, so the drive means differed by 11 mV per 10 mV
+where 0.1 mV at the gates allows 1.4 mV. An output latch, latches on two stages, more
+converter current, a 2:1 PMOS ratio and a two-inverter chain read 10 to 73 mV. No fix was
+found, and the drive was not landed.
+
+## Level converters that did not toggle
+
+A cross-coupled DCVS stage fed by the buffer could not pull its nodes up against an NMOS held
+at the CML low level of 0.47 V at ss_cold. A differential pair with a cross-coupled PMOS load
+settled with both outputs low, because its tail current exceeded what the two PMOS could
+supply. Scratch decks at ss_cold and tt. Neither was pursued.
+
+## CML last stage short of swing
+
+A CML last stage rejects the supply by construction, because its tail and loads do not
+follow vdd. At 2.6 mA into 250 Ω it swung 0.48 V peak to peak at the drive at ss_cold and
+0.39 V at ss_hot, which leaves 0.33 V of differential swing at the gates against the 0.4 V of
+lo_swing. Its tail sat in triode at ss_cold (0.15 to 0.27 V), and more current or a larger
+buffer swing was not tried. Scratch decks at
+ss_cold, ss_hot and tt. With this and the two notes above, ripple_bias stands in
+signoff/pending as out of reach after three attempts, and the first-release chains remain.
