@@ -1,19 +1,17 @@
 * running state of the lo path at the start of an lo period
 * A deck that sets these parameters from a run can start its next run where that one ended.
-* The op that honours these lines fails at ss_cold when only part of the chain is held, so
-* every node that stores charge in the lo path is held: the buffer, the chains, the gates,
-* the feeds and the load's outputs.
+* The op that honours these lines fails at ss_cold when only part of the path is held, so every
+* node that stores charge in the lo path is held: the buffer, the drive, the gates, the feeds and
+* the load's outputs.
 .param ic_mn=0 ic_mp=0 ic_tail1=0 ic_tail2=0 ic_outp=0 ic_outn=0
-.param ic_inp=0 ic_inn=0 ic_a1p=0 ic_a1n=0 ic_a2p=0 ic_a2n=0 ic_drvp=0 ic_drvn=0
+.param ic_inp=0 ic_inn=0 ic_drvp=0 ic_drvn=0 ic_cs=0
 .param ic_g1=0 ic_g2=0 ic_g3=0 ic_g4=0 ic_f1=0 ic_f2=0 ic_f3=0 ic_f4=0
 .param ic_load_a=0 ic_load_b=0 ic_load_outp=0 ic_load_outn=0
 .ic v(xdut.xbuf.mn)={ic_mn} v(xdut.xbuf.mp)={ic_mp}
 .ic v(xdut.xbuf.tail1)={ic_tail1} v(xdut.xbuf.tail2)={ic_tail2}
 .ic v(xdut.outp)={ic_outp} v(xdut.outn)={ic_outn}
 .ic v(xdut.xdrive.inp)={ic_inp} v(xdut.xdrive.inn)={ic_inn}
-.ic v(xdut.xdrive.a1p)={ic_a1p} v(xdut.xdrive.a1n)={ic_a1n}
-.ic v(xdut.xdrive.a2p)={ic_a2p} v(xdut.xdrive.a2n)={ic_a2n}
-.ic v(xdut.xdrive.drvp)={ic_drvp} v(xdut.xdrive.drvn)={ic_drvn}
+.ic v(xdut.xdrive.drvp)={ic_drvp} v(xdut.xdrive.drvn)={ic_drvn} v(xdut.xdrive.cs)={ic_cs}
 .ic v(g1)={ic_g1} v(g2)={ic_g2} v(g3)={ic_g3} v(g4)={ic_g4}
 .ic v(xdut.xdrive.f1)={ic_f1} v(xdut.xdrive.f2)={ic_f2}
 .ic v(xdut.xdrive.f3)={ic_f3} v(xdut.xdrive.f4)={ic_f4}

@@ -1,5 +1,6 @@
-* chains preset near their running levels
-* a start from the lo-at-rest state pushes the gates for a few ns and leaves the feeds off by
-* mV for several R_iso*C_dec, so a transient with the lo running starts from these instead
-.ic v(xdut.xdrive.inp)={0.49*vdd + 0.29} v(xdut.xdrive.inn)={0.49*vdd - 0.29}
-.ic v(xdut.xdrive.drvp)={0.495*vdd} v(xdut.xdrive.drvn)={0.495*vdd}
+* buffer outputs held at their running mean for the operating point
+* The lo source starts at its low level, so the buffer rests fully switched in the op, and the
+* drive's input capacitors would take that state and leave it over several R_b*C_in once the lo
+* runs. Holding both outputs at vdd less half the buffer's R*I puts the capacitors near their
+* running charge instead.
+.ic v(xdut.outp)={vdd - 0.37} v(xdut.outn)={vdd - 0.37}

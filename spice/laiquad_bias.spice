@@ -1,4 +1,4 @@
-.subckt laiquad_bias vdd vss nbias vd1 vd2 vd3 vd4 vb1 vb2 vb3 vb4
+.subckt laiquad_bias vdd vss nbias vcm vd1 vd2 vd3 vd4 vb1 vb2 vb3 vb4
 
 * beta multiplier core, k = 4
 * xp2 is drawn at half the length of xp1 with the same w/l, which halves the load on pg
@@ -22,9 +22,38 @@ xcr run vss cap_cmim w=5u l=5u ; 37 fF holds run low while vdd ramps
 xcs stop vdd cap_cmim w=5u l=5u ; 37 fF lifts stop with vdd
 xs1 pg pg ng vss sg13_lv_nmos w=0.15u l=2u ng=1 ; at most 14 nA, removes the zero-current dc solution
 
-* cml tail reference, 20 uA
-xp3 nbias pg vdd vdd sg13_lv_pmos w=9.375u l=2.75u ng=9 ; same w/l as xp1, 20 uA
-xnb nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ; the tail's unit, 10 uA/um, gm/id 7.5 (table, l 1)
+* cml tail reference
+* The tails of the buffer and the drive take a current of vgs/R with R of rppd, so the swing R*I of
+* their rppd loads follows the threshold and not the beta multiplier, whose current falls 30 % at ss_hot.
+* xm_vt sits near the density where its vgs does not move with temperature. The loop is its own: it
+* shares no device with the core, so the two cannot hold each other off at power-up.
+xr_ref rb vss vss rppd w=0.5u l=20u ; about 10.5 kohm, 37 uA at vgs 0.38 V (tt)
+xm_vt ra rb vss vss sg13_lv_nmos w=8u l=1u ng=1 ; 4.6 uA/um, vgs 0.38 to 0.43 V over tt and ss at both temperatures
+xm_fb rp ra rb vss sg13_lv_nmos w=160u l=0.5u ng=16 ; near weak inversion, so ra stays 0.29 V under vdd at ss_cold
+xp_d rp rp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; low overdrive, keeps xp_m saturated at ss_cold
+xp_m ra rp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; matches xp_d
+xp_t nbias rp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; copy for the tail diode
+xnb nbias nbias vss vss sg13_lv_nmos w=12u l=1u ng=6 ; the tails' unit, 2u/1u at 9 uA, near weak inversion for a low tail vdsat
+* A third of the tail current comes from vdd through xrx1 and xrx2. vgs/R alone leaves R*I 14 % low at
+* ff_hot, where vdd is highest, and this share lifts it there as much as it lowers it at ss_cold.
+* xcx keeps the supply ripple out of the tails.
+xrx1 vdd nx vss rppd w=0.5u l=41u ; about 21.5 kohm
+xrx2 nx nbias vss rppd w=0.5u l=41u ; as xrx1
+xcx nx vss cap_cmim w=36.5u l=36.5u ; 2 pF, 21 ns with the two halves
+xcra ra vss cap_cmim w=18u l=18u ; 0.5 pF, the loop's dominant pole
+* start-up
+* xsr leaks into ra while the loop is off. At the operating point it carries about 0.1 % of the
+* reference current.
+xsr ra rb vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+
+* drive input level
+* a replica of one drive pair device at its resting density, on an rppd drop that scales with the
+* reference, so the drive's common source rests near 0.18 V without following vdd
+xp_c ncm rp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; half the reference current
+xm_rep ncm ncm nrc vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; pair density at rest
+xr_cm nrc vss vss rppd w=0.5u l=14u ; about 7.5 kohm
+xr_cmf ncm vcm vss rhigh w=0.5u l=20u ; low-pass with xc_cmf
+xc_cmf vcm vss cap_cmim w=26u l=26u ; 1 pF
 
 * sink reference
 * a branch of its own, so the filter below stays outside the core loop
@@ -71,6 +100,12 @@ cwvm2 vm2 vss 2f
 cwvm3 vm3 vss 2f
 cwvm4 vm4 vss 2f
 cwnbias nbias vss 10f
+cwra ra vss 2f
+cwrb rb vss 2f
+cwrp rp vss 5f
+cwncm ncm vss 2f
+cwvcm vcm vss 5f
+cwnx nx vss 2f
 cwrun run vss 2f
 cwstop stop vss 2f
 

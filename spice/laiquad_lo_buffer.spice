@@ -3,7 +3,7 @@
 * input pair
 xm1 mn lo_p tail1 vss sg13_lv_nmos w=40u l=0.13u ng=8 ; wide for a low VGS at the high lo common mode, 10 uA/um (nmos.csv: vgs 0.55 V, gm/id 12)
 xm2 mp lo_n tail1 vss sg13_lv_nmos w=40u l=0.13u ng=8 ; matches xm1
-xtail1 tail1 nbias vss vss sg13_lv_nmos w=80u l=1u ng=40 ; 40 copies of the 2u/1u bias diode at 20 uA, 0.8 mA (nmos.csv: vgs 0.50 V at l=1u)
+xtail1 tail1 nbias vss vss sg13_lv_nmos w=172u l=1u ng=86 ; 86 copies of the 2u/1u tail unit at 9.3 uA, 0.8 mA
 xrl1 vdd mn vss rppd w=2u l=3.6u ; 500 ohm, 0.4 V a side, enough to steer the second pair fully
 xrl2 vdd mp vss rppd w=2u l=3.6u ; matches xrl1
 
@@ -13,7 +13,7 @@ xrl2 vdd mp vss rppd w=2u l=3.6u ; matches xrl1
 * Its inputs sit 0.2 V lower, so its outputs can swing about 0.7 V.
 xm3 outn mp tail2 vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 0.6 mA a side at balance, 15 uA/um (nmos.csv: vgs 0.58 V, gm/id 11)
 xm4 outp mn tail2 vss sg13_lv_nmos w=40u l=0.13u ng=8 ; matches xm3
-xtail2 tail2 nbias vss vss sg13_lv_nmos w=120u l=1u ng=60 ; 60 copies of the bias diode, 1.2 mA
+xtail2 tail2 nbias vss vss sg13_lv_nmos w=260u l=1u ng=130 ; 130 copies of the tail unit, 1.2 mA
 xrl3 vdd outn vss rppd w=2u l=4.6u ; 630 ohm, 0.75 V a side with the full tail
 xrl4 vdd outp vss rppd w=2u l=4.6u ; matches xrl3
 
