@@ -14,39 +14,49 @@ set wr_singlescale
 set wr_vecnames
 set buffer = ( mn mp tail1 tail2 )
 set buffer_outputs = ( outp outn )
-set chain = ( inp inn a1p a1n a2p a2n drvp drvn )
+set drive = ( inp inn drvp drvn cs )
 set load = ( a b outp outn )
 save g1 g2 g3 g4 v(vdd) i(vdd) xdut.vb1 xdut.vb2 xdut.vb3 xdut.vb4
 save xdut.xbuf.mn xdut.xbuf.mp xdut.xbuf.tail1 xdut.xbuf.tail2 xdut.outp xdut.outn
-save xdut.xdrive.inp xdut.xdrive.inn xdut.xdrive.a1p xdut.xdrive.a1n
-save xdut.xdrive.a2p xdut.xdrive.a2n xdut.xdrive.drvp xdut.xdrive.drvn
+save xdut.xdrive.inp xdut.xdrive.inn xdut.xdrive.drvp xdut.xdrive.drvn xdut.xdrive.cs xdut.vcm
 save xdut.xdrive.f1 xdut.xdrive.f2 xdut.xdrive.f3 xdut.xdrive.f4
 save xload.a xload.b xload.outp xload.outn
 
 * run lengths
-* From the dc state the chains start toggling after up to 25 ns and settle in 4 to 8 ns more
-* (ss_cold, tt). The record then starts from the state the preset run ended in.
+* The record starts from the state the preset run ended in.
 let period = 1/2.7e9
 let steps = 74
 let step = period/steps
-let preset_stop = 135*period
+let preset_stop = 30*period
 let record_stop = 20*period
 let record_start = 8*period
+
+* tail of the drive at the dc state, where the stage rests balanced
+op
+let tail_vds = @n.xdut.xdrive.xmtail.nsg13_lv_nmos[vds]
+let tail_margin = tail_vds - @n.xdut.xdrive.xmtail.nsg13_lv_nmos[vdss]
+let tail_go = @n.xdut.xdrive.xmtail.nsg13_lv_nmos[gds]/@n.xdut.xdrive.xmtail.nsg13_lv_nmos[ids]
+echo "tail_margin_rest_v = $&tail_margin"
+echo "tail_go_per_v = $&tail_go"
+destroy
 
 * dc state
 * With no mean current through R_iso the feeds settle to the generator outputs, so their dc
 * levels are the feed levels with the lo running.
 op
 set dc = $curplot
+let input_level = v(xdut.vcm)
 foreach node $buffer
   let value = v(xdut.xbuf.{$node})
   alterparam ic_{$node} = $&value
 end
-foreach node $buffer_outputs
-  let value = v(xdut.{$node})
-  alterparam ic_{$node} = $&value
-end
-foreach node $chain
+
+* the lo source starts at its low level, so the buffer rests switched in the op; its outputs are
+* held at their running mean, which leaves the drive's input capacitors at their running charge
+let value = (v(xdut.outp) + v(xdut.outn))/2
+alterparam ic_outp = $&value
+alterparam ic_outn = $&value
+foreach node $drive
   let value = v(xdut.xdrive.{$node})
   alterparam ic_{$node} = $&value
 end
@@ -76,9 +86,16 @@ foreach node $buffer_outputs
   let value = v(xdut.{$node})[last]
   alterparam ic_{$node} = $&value
 end
-foreach node $chain
+foreach node $drive
   let value = v(xdut.xdrive.{$node})[last]
   alterparam ic_{$node} = $&value
+end
+* no mean current flows through R_b, so each input settles to vcm
+foreach side p n
+  let input = v(xdut.xdrive.in{$side})
+  let input_mean = (mean(input)*(steps + 1) - (input[0] + input[steps])/2)/steps
+  let value = input[last] + {$dc}.input_level - input_mean
+  alterparam ic_in{$side} = $&value
 end
 foreach node $load
   let value = v(xload.{$node})[last]
@@ -101,9 +118,15 @@ tran $&step $&record_stop $&record_start $&step
 
 * supply power and gate waveforms
 * averages are taken on the linearized samples, since meas would print extra figures
-linearize g1 g2 g3 g4 v(vdd) i(vdd)
+linearize g1 g2 g3 g4 v(vdd) i(vdd) xdut.xdrive.drvp xdut.xdrive.drvn xdut.xdrive.cs
 let pw = 1000*mean(v(vdd))*abs(mean(i(vdd)))
 echo "power_mw = $&pw"
+
+* the stage's R*I is the sum of its two load drops, and the tail's least vds while running
+let stage_ri = mean(2*v(vdd) - v(xdut.xdrive.drvp) - v(xdut.xdrive.drvn))
+echo "stage_ri_v = $&stage_ri"
+let tail_least = vecmin(v(xdut.xdrive.cs))
+echo "tail_vds_min_v = $&tail_least"
 wrdata gates.txt v(g1) v(g2) v(g3) v(g4)
 .endc
 .end

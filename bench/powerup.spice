@@ -9,7 +9,7 @@ laiquad power-up from zero supply with the lo at rest
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 
-.save v(vdd) v(g1) v(g2) v(g3) v(g4) i(vdd) @n.xdut.xbias.xp1.nsg13_lv_pmos[ids]
+.save v(vdd) v(g1) v(g2) v(g3) v(g4) i(vdd) @n.xdut.xbias.xp1.nsg13_lv_pmos[ids] @n.xdut.xbias.xm_vt.nsg13_lv_nmos[ids]
 
 .control
 tran 2n 6u
@@ -27,6 +27,11 @@ let core_current = @n.xdut.xbias.xp1.nsg13_lv_pmos[ids]
 let core_ua = core_current[length(core_current) - 1]*1e6
 
 print core_ua
+
+* tail reference current at the end of the run, which has its own loop and start-up
+let reference_current = @n.xdut.xbias.xm_vt.nsg13_lv_nmos[ids]
+let reference_ua = reference_current[length(reference_current) - 1]*1e6
+print reference_ua
 .endc
 
 .end

@@ -77,6 +77,19 @@ def swing(t, v, period, periods=4):
     return float(values.max() - values.min()) / 2
 
 
+def end_of_half_periods(t, v, period, lead=0.125):
+    """Least |v| at lead periods before each zero crossing, over every half period the record holds whole."""
+    t, v = _series(t, v)
+    edges = np.sort(np.concatenate([crossings(t, v, True), crossings(t, v, False)]))
+    edges = edges[edges - lead * period >= t[0]]
+    if len(edges) < 2:
+        raise MeasureError("record holds no whole half period")
+    gaps = np.diff(edges)
+    if np.any(np.abs(gaps - period / 2) > period / 4):
+        raise MeasureError("crossings are not half a period apart")
+    return float(np.min(np.abs(np.interp(edges[1:] - lead * period, t, v))))
+
+
 def period_average(t, v, period):
     t, v = _series(t, v)
     centres, averages = [], []

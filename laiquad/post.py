@@ -13,6 +13,7 @@ from laiquad.measure import (
     balanced_period_average,
     centred_duty_cycle,
     crossings,
+    end_of_half_periods,
     drift_over_periods,
     duty_cycle,
     opposite_phase,
@@ -144,6 +145,10 @@ def lo997(folder):
     table, figures = drive(folder, "gates.txt", 997e6)
     low_table, low_figures = drive(folder, "gates_500m.txt", 0.5e9)
     figures["swing_500m_v"] = low_figures["swing_min_v"]
+    low_a, low_b = pairs(low_table)
+    figures["end_500m_v"] = min(
+        end_of_half_periods(low_table["time"], pair, 1 / 0.5e9) for pair in (low_a, low_b)
+    )
     figures["bias_shift_997_mv"] = bias_shift(table, 997e6, rest)
     figures["bias_shift_500m_mv"] = bias_shift(low_table, 0.5e9, rest)
     return figures
@@ -168,16 +173,30 @@ def ripple_run(folder, name, lo_frequency):
     return max(shifts) * 1e3, max(drifts) * 1e3, min(duty_errors)
 
 
+def ripple_at_rest(folder, name):
+    table = read_table(folder / name, ("time",) + GATES)
+    t = table["time"]
+    shifts, drifts = [], []
+    for pair in pairs(table):
+        t_whole, pair_whole, _ = whole_periods(t, pair, RIPPLE_FREQUENCY)
+        shifts.append(tone_over_periods(t_whole, pair_whole, RIPPLE_FREQUENCY))
+        drifts.append(abs(drift_over_periods(t_whole, pair_whole, RIPPLE_FREQUENCY)))
+    return max(shifts) * 1e3, max(drifts) * 1e3
+
+
 def ripple(folder):
     shift_1g, drift_1g, duty_1g = ripple_run(folder, "ripple.txt", 1e9)
     shift_2g7, drift_2g7, duty_2g7 = ripple_run(folder, "ripple_2g7.txt", 2.7e9)
+    shift_rest, drift_rest = ripple_at_rest(folder, "ripple_rest.txt")
     return {
-        "bias_shift_mv": max(shift_1g, shift_2g7),
+        "bias_shift_mv": max(shift_1g, shift_2g7, shift_rest),
         "bias_shift_1g_mv": shift_1g,
         "bias_shift_2g7_mv": shift_2g7,
-        "drift_mv": max(drift_1g, drift_2g7),
+        "bias_shift_rest_mv": shift_rest,
+        "drift_mv": max(drift_1g, drift_2g7, drift_rest),
         "drift_1g_mv": drift_1g,
         "drift_2g7_mv": drift_2g7,
+        "drift_rest_mv": drift_rest,
         "duty_error_1g_pct": duty_1g,
         "duty_error_2g7_pct": duty_2g7,
     }

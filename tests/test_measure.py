@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from laiquad.measure import (
+    end_of_half_periods,
     balanced_period_average,
     MeasureError,
     balance_point,
@@ -179,6 +180,53 @@ def test_swing_short_record():
     t = np.linspace(0, 3.5 * PERIOD, 1000)
     with pytest.raises(MeasureError):
         swing(t, np.sin(2 * math.pi * t / PERIOD), PERIOD)
+
+
+# end of each half period
+
+
+def drooping_square(t, amplitudes, tau):
+    half = PERIOD / 2
+    index = np.minimum((t // half).astype(int), len(amplitudes) - 1)
+    into = t - index * half
+    sign = np.where(index % 2 == 0, 1.0, -1.0)
+    return sign * np.asarray(amplitudes)[index] * np.exp(-into / tau)
+
+
+def test_end_of_half_periods_droop():
+    tau = 2 * PERIOD
+    t = np.linspace(0, 6 * PERIOD, 60001)[:-1]
+    v = drooping_square(t, [0.5] * 12, tau)
+    expected = 0.5 * math.exp(-(0.5 - 0.125) * PERIOD / tau)
+    assert end_of_half_periods(t, v, PERIOD) == pytest.approx(expected, rel=1e-3)
+    assert end_of_half_periods(t, 2 * v, PERIOD) == pytest.approx(2 * expected, rel=1e-3)
+
+
+def test_end_of_half_periods_least_in_both_orders():
+    tau = 2 * PERIOD
+    t = np.linspace(0, 6 * PERIOD, 60001)[:-1]
+    amplitudes = [0.5] * 12
+    amplitudes[4] = 0.3
+    early = end_of_half_periods(t, drooping_square(t, amplitudes, tau), PERIOD)
+    amplitudes = [0.5] * 12
+    amplitudes[9] = 0.3
+    late = end_of_half_periods(t, drooping_square(t, amplitudes, tau), PERIOD)
+    expected = 0.3 * math.exp(-(0.5 - 0.125) * PERIOD / tau)
+    assert early == pytest.approx(expected, rel=1e-3)
+    assert late == pytest.approx(expected, rel=1e-3)
+
+
+def test_end_of_half_periods_no_crossing():
+    t = np.linspace(0, 4 * PERIOD, 4001)
+    with pytest.raises(MeasureError):
+        end_of_half_periods(t, 0.2 + 0 * t, PERIOD)
+
+
+def test_end_of_half_periods_wrong_period():
+    t = np.linspace(0, 6 * PERIOD, 60001)[:-1]
+    v = drooping_square(t, [0.5] * 12, 2 * PERIOD)
+    with pytest.raises(MeasureError):
+        end_of_half_periods(t, v, 2 * PERIOD)
 
 
 # period average

@@ -383,3 +383,36 @@ residue of about 4 uV (near +70 dBm) that the transistors keep. Neither cause wa
 conversion gain agrees within 0.4 dB, and the model's low-frequency leak of the tail current,
 0.68 per volt of offset, is near the 0.97 per volt that the trim's running sensitivity gives for
 the same sample. The figures are from the run recorded in doc/iip2.md.
+
+## Tail reference loop that did not fit 1.08 V
+
+The first vgs/R tail reference stacked the vgs of xm_vt (4u/1u) and of its follower xm_fb (4u/1u,
+then 16u/0.5u) under a 10u/1u PMOS mirror. At ss_cold the follower's gate ra sat at 1.04 V of
+1.08 V, xp_m was in triode, and the two branches carried 10 and 31 µA where the mirror should have
+made them equal, so R*I fell to 0.50 V. The follower is now 160u/0.5u near weak inversion, the
+mirror 40u/1u, and xm_vt 8u/1u, which leaves ra at 0.79 V and both branches at 37 µA at ss_cold.
+Operating points of scratch decks at the five corners.
+
+## Tail current of vgs/R alone low at ff_hot
+
+With the tails taking vgs/R alone, R*I at rest read 0.80 V at ss_cold and 0.64 V at ff_hot,
+because the threshold falls at the fast and hot corner while the supply rises there, and the gates
+got 0.36 V at ff_hot at 2.7 GHz. A third of the tail diode's current now comes from vdd through two
+rppd halves with 2 pF at their midpoint, which lifts the fast corners and lowers ss_cold, so R*I
+spans 0.62 to 0.69 V over the corners before the tails were scaled up 15 %. Scratch decks at the
+five corners, 90 ns at 2.7 GHz.
+
+## Drive inputs that took the switched state
+
+The LO source starts at its low level, so in the operating point the buffer rests switched and the
+drive's input capacitors charge to that state. Once the LO runs the inputs leave it with R_b*C_in
+(15 ns), and a 30 ns record read the pair inputs 50 mV apart in their mean, which skewed the drive
+(0.66 V against -0.47 V at its peaks at tt). The benches now hold both buffer outputs at their
+running mean for the operating point, so the capacitors start at their running charge.
+
+## Drive input swing with a 150 fF coupling capacitor
+
+With the inputs coupled through 150 fF, the pair's 40 µm gates took 0.6 of the buffer's swing,
+and the stage saw 0.35 V peak differential at ss_hot, too little to steer 3 mA fully, so the drive
+reached only 0.72 of its R*I. C_in is now 300 fF, and the stage sees 0.39 to 0.47 V over the
+corners. Scratch decks at the five corners.
