@@ -13,22 +13,24 @@ that sign-off reads over eight samples. CI does not run these benches.
 | ff_cold_wcs | ff | wcs | 1.32 V | -20 C |
 | ff_hot_low | ff | bcs | 1.08 V | 85 C |
 
-The results below were written by `make crossings` on commit b103b88,
+The results below were written by `make crossings` on commit bb5566d,
 which runs `signoff sim bench/crossings.toml BENCH -j 2` for each bench and keeps what it printed.
 
 ## powerup
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gate biases within 0.5 mV of final, from VDD crossing 1.08 V on a 1 us ramp (transistors) | at most 2 | 1.0691 | us | ff_cold_wcs | 0.54849 | 1.0691 | met on the schematic |
-| Bias core current at the end of power-up, showing start-up from the zero-current state (transistors) | at least 1 | 19.464 | uA | ff_cold_wcs | 19.464 | 22.224 | met on the schematic |
+| Gate biases within 0.5 mV of final, from VDD crossing 1.08 V on a 1 us ramp (transistors) | at most 2 | 0.94914 | us | ff_cold_wcs | 0.52809 | 0.94914 | met on the schematic |
+| Bias core current at the end of power-up, showing start-up from the zero-current state (transistors) | at least 1 | 19.465 | uA | ff_cold_wcs | 19.465 | 22.224 | met on the schematic |
+| Tail reference current at the end of power-up, showing start-up from the zero-current state (transistors) | at least 20 | 31.255 | uA | ff_cold_wcs | 31.255 | 45.171 | met on the schematic |
 
 ```
-powerup ss_hot_bcs: power_mw=2.8526, core_ua=20.132, settle_us=0.62372
-powerup ff_cold_wcs: power_mw=7.4344, core_ua=19.464, settle_us=1.0691
-powerup ff_hot_low: power_mw=4.6165, core_ua=22.224, settle_us=0.54849
-row settle, met on the schematic: 1.06909 us (at most 2) at ff_cold_wcs; 3 values from 0.54849 to 1.0691
-row startup, met on the schematic: 19.46429 uA (at least 1) at ff_cold_wcs; 3 values from 19.464 to 22.224
+powerup ss_hot_bcs: power_mw=6.2919, core_ua=20.132, reference_ua=45.171, settle_us=0.60097
+powerup ff_cold_wcs: power_mw=6.788, core_ua=19.465, reference_ua=31.255, settle_us=0.94914
+powerup ff_hot_low: power_mw=5.5331, core_ua=22.224, reference_ua=34.621, settle_us=0.52809
+row settle, met on the schematic: 0.949141 us (at most 2) at ff_cold_wcs; 3 values from 0.52809 to 0.94914
+row startup, met on the schematic: 19.46462 uA (at least 1) at ff_cold_wcs; 3 values from 19.465 to 22.224
+row tail_reference_startup, met on the schematic: 31.25513 uA (at least 20) at ff_cold_wcs; 3 values from 31.255 to 45.171
 Not a sign-off. Schematic of laiquad_bias, laiquad_lo_buffer, laiquad_gate_drive, laiquad_trim_array; runs in build/crossings/powerup/spec
 exit status 0
 ```
@@ -38,20 +40,20 @@ exit status 0
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Gate bias trim range each way from the untrimmed code, least gate (transistors, schematic) | at least 20 | 23.939 | mV | ss_hot_bcs | 23.939 | 34.24 | met on the schematic |
-| Largest gate bias step between adjacent codes, any gate (transistors, schematic) | at most 1 | 0.71972 | mV | ff_hot_low | 0.44874 | 0.71972 | met on the schematic |
-| Smallest gate bias step between adjacent codes, any gate (transistors, schematic) | at least 0 | 0.31422 | mV | ff_cold_wcs | 0.31422 | 0.41401 | met on the schematic |
-| Least folding-source vsd above its saturation voltage over codes 0 to 127, LO at rest (transistors, schematic) | at least 50 | 99.478 | mV | ss_hot_bcs | 99.478 | 170.99 | met on the schematic |
-| Change of the quad current over codes 0 to 127, against the untrimmed code (transistors, schematic) | at most 5 | 2.9405 | % | ff_hot_low | 2.7053 | 2.9405 | met on the schematic |
+| Largest gate bias step between adjacent codes, any gate (transistors, schematic) | at most 1 | 0.71972 | mV | ff_hot_low | 0.44873 | 0.71972 | met on the schematic |
+| Smallest gate bias step between adjacent codes, any gate (transistors, schematic) | at least 0 | 0.31422 | mV | ff_cold_wcs | 0.31422 | 0.41402 | met on the schematic |
+| Least folding-source vsd above its saturation voltage over codes 0 to 127, LO at rest (transistors, schematic) | at least 50 | 99.479 | mV | ss_hot_bcs | 99.479 | 171 | met on the schematic |
+| Change of the quad current over codes 0 to 127, against the untrimmed code (transistors, schematic) | at most 5 | 2.9404 | % | ff_hot_low | 2.7053 | 2.9404 | met on the schematic |
 
 ```
-trimsweep ss_hot_bcs: range_mv=23.939, step_max_mv=0.44874, step_min_mv=0.37076, headroom_min_mv=99.478, quad_current_change_pct=2.7053
-trimsweep ff_cold_wcs: range_mv=26.43, step_max_mv=0.56183, step_min_mv=0.31422, headroom_min_mv=170.99, quad_current_change_pct=2.7948
-trimsweep ff_hot_low: range_mv=34.24, step_max_mv=0.71972, step_min_mv=0.41401, headroom_min_mv=134.21, quad_current_change_pct=2.9405
-row trim_range, met on the schematic: 23.9393 mV (at least 20) at ss_hot_bcs; 3 values from 23.939 to 34.24
-row trim_step, met on the schematic: 0.719722 mV (at most 1) at ff_hot_low; 3 values from 0.44874 to 0.71972
-row trim_monotonic, met on the schematic: 0.314215 mV (at least 0) at ff_cold_wcs; 3 values from 0.31422 to 0.41401
-row quad_headroom, met on the schematic: 99.4778 mV (at least 50) at ss_hot_bcs; 3 values from 99.478 to 170.99
-row quad_current_trim, met on the schematic: 2.94047 % (at most 5) at ff_hot_low; 3 values from 2.7053 to 2.9405
+trimsweep ss_hot_bcs: range_mv=23.939, step_max_mv=0.44873, step_min_mv=0.37076, headroom_min_mv=99.479, quad_current_change_pct=2.7053
+trimsweep ff_cold_wcs: range_mv=26.43, step_max_mv=0.56183, step_min_mv=0.31422, headroom_min_mv=171, quad_current_change_pct=2.7948
+trimsweep ff_hot_low: range_mv=34.24, step_max_mv=0.71972, step_min_mv=0.41402, headroom_min_mv=134.22, quad_current_change_pct=2.9404
+row trim_range, met on the schematic: 23.939 mV (at least 20) at ss_hot_bcs; 3 values from 23.939 to 34.24
+row trim_step, met on the schematic: 0.719721 mV (at most 1) at ff_hot_low; 3 values from 0.44873 to 0.71972
+row trim_monotonic, met on the schematic: 0.314218 mV (at least 0) at ff_cold_wcs; 3 values from 0.31422 to 0.41402
+row quad_headroom, met on the schematic: 99.4788 mV (at least 50) at ss_hot_bcs; 3 values from 99.479 to 171
+row quad_current_trim, met on the schematic: 2.94041 % (at most 5) at ff_hot_low; 3 values from 2.7053 to 2.9404
 Not a sign-off. Schematic of laiquad_bias, laiquad_lo_buffer, laiquad_gate_drive, laiquad_trim_array; runs in build/crossings/trimsweep/spec
 exit status 0
 ```
@@ -60,15 +62,15 @@ exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Largest pair duty error at 2.7 GHz, nominal models (transistors) | at most 1.5 | 0.93032 | % | ff_cold_wcs | 0.0014545 | 0.93032 | met on the schematic |
-| Differential LO at the switch gates at 2.7 GHz, least pair (transistors, schematic) | at least 0.4 | 0.68792 | V | ss_hot_bcs | 0.68792 | 0.93606 | met on the schematic |
+| Largest pair duty error at 2.7 GHz, nominal models (transistors) | at most 1.5 | 0.0027777 | % | ff_cold_wcs | 0.0023114 | 0.0027777 | met on the schematic |
+| Differential LO at the switch gates at 2.7 GHz, least pair (transistors, schematic) | at least 0.4 | 0.36299 | V | ff_hot_low | 0.36299 | 0.5015 | missed on the schematic |
 
 ```
-lo2g7 ss_hot_bcs: power_mw=4.2881, swing_min_v=0.68792, swing_a_v=0.68792, swing_b_v=0.68792, duty_a_pct=50.002, duty_b_pct=50.002, duty_error_pct=0.0014545, phase_ok=1
-lo2g7 ff_cold_wcs: power_mw=6.8579, swing_min_v=0.93606, swing_a_v=0.93606, swing_b_v=0.93606, duty_a_pct=50.93, duty_b_pct=50.93, duty_error_pct=0.93032, phase_ok=1
-lo2g7 ff_hot_low: power_mw=5.1162, swing_min_v=0.70142, swing_a_v=0.70142, swing_b_v=0.70142, duty_a_pct=50.003, duty_b_pct=50.003, duty_error_pct=0.0026033, phase_ok=1
-row duty_error, met on the schematic: 0.930322 % (at most 1.5) at ff_cold_wcs; 3 values from 0.0014545 to 0.93032
-row lo_swing, met on the schematic: 0.687923 V (at least 0.4) at ss_hot_bcs; 3 values from 0.68792 to 0.93606
+lo2g7 ss_hot_bcs: tail_margin_rest_v=-0.050527, tail_go_per_v=1.7991, power_mw=6.4072, stage_ri_v=0.77049, tail_vds_min_v=0.17729, swing_min_v=0.42673, swing_a_v=0.42673, swing_b_v=0.42673, duty_a_pct=50.002, duty_b_pct=50.002, duty_error_pct=0.0023114, phase_ok=1
+lo2g7 ff_cold_wcs: tail_margin_rest_v=-0.019548, tail_go_per_v=1.501, power_mw=7.03, stage_ri_v=0.79175, tail_vds_min_v=0.14559, swing_min_v=0.5015, swing_a_v=0.5015, swing_b_v=0.5015, duty_a_pct=49.997, duty_b_pct=49.997, duty_error_pct=0.0027777, phase_ok=1
+lo2g7 ff_hot_low: tail_margin_rest_v=-0.077629, tail_go_per_v=3.2755, power_mw=5.7363, stage_ri_v=0.65993, tail_vds_min_v=0.14017, swing_min_v=0.36299, swing_a_v=0.36299, swing_b_v=0.36299, duty_a_pct=50.002, duty_b_pct=50.002, duty_error_pct=0.0023519, phase_ok=1
+row duty_error, met on the schematic: 0.00277769 % (at most 1.5) at ff_cold_wcs; 3 values from 0.0023114 to 0.0027777
+row lo_swing, missed on the schematic: 0.362986 V (at least 0.4) at ff_hot_low; 3 values from 0.36299 to 0.5015, 1 outside
 Not a sign-off. Schematic of laiquad_bias, laiquad_lo_buffer, laiquad_gate_drive, laiquad_trim_array; runs in build/crossings/lo2g7/spec
-exit status 0
+exit status 1
 ```
