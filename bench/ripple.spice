@@ -32,15 +32,15 @@ let lead = 10n
 
 * runs
 * 1: 1 GHz, preset from the dc state, then measured
-* 2: 2.7 GHz with the lo's falling crossing late by 6 % of a period, preset from the state
-*    run 1 ended in, then measured. The buffer and the drive's rc edges pass only 0.29 to 0.35
-*    of the lo's duty error to the pair (1.8 % gave 0.52 % at ss_cold and 0.64 % at tt), so 6 %
-*    puts at least the 1.5 % that duty_error allows over mismatch at the gates.
+* 2: 2.7 GHz with the lo's falling crossing late by 7 % of a period, preset from the state
+*    run 1 ended in, then measured. The buffer and the drive's rc edges pass only a quarter to
+*    a third of the lo's duty error to the pair (6 % gave 1.50 % at ss_hot and 1.98 % at
+*    ff_hot), so 7 % puts at least the 1.5 % that duty_error allows over mismatch at the gates.
 * 3: lo at rest, measured from its own operating point
 let preset_length = vector(3)
 let preset_length[1] = 30n
 let preset_length[2] = 15n
-let skew_share = 0.06
+let skew_share = 0.07
 
 * dc state
 * With no mean current through R_iso the feeds settle to the generator outputs, so their dc

@@ -239,3 +239,116 @@ drive, and for R1 from those runs and from scratch decks of the drives that were
        printed and bounded.
      - ripple_drift (ripple) at every corner. The misses at ss_hot and ff_hot stand in
        ``signoff/pending``.
+
+Review of the symmetric drive
+-----------------------------
+
+This review covers the drive as built in commit 17d43b0: the bias, buffer and drive netlists, the
+bench load and the plan's own figures. Small ngspice decks were run on that netlist with the
+extracted array and the mixer load. They were AC runs of the rest state with 10 mV of 10 MHz
+ripple at every corner and a transient of it at ss_cold, power-up from zero supply with a current kick into the tail
+reference at ss_cold, ss_hot and ff_hot, an operating point started from the reference's zero-current state
+at every corner, and the 0.5 GHz LO at ss_hot. The skewed 2.7 GHz ripple run and lo2g7 were not
+run, so S2 and S3 use the plan's 2.7 GHz figures and a hand budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - With the LO at rest, the buffer still rests fully switched. Its tail current follows
+       VDD, because the common source of the second pair follows the input that sits at VDD,
+       and nbias carries 0.24 to 0.34 mV per 10 mV. So one buffer output moves by R·ΔI (4.5 mV
+       per 10 mV at ss_cold). The input coupling has its corner at 10.6 MHz and passes 0.66 of
+       this signal, and the drive rests balanced at full gain (2.9). With codes 0 and 127
+       and 10 mV at 10 MHz, pair A moves 0.51 mV at tt, 1.10 mV at ss_cold (1.10 mV in the
+       transient as well), 0.64 mV at ss_hot, 0.38 mV at ff_cold and 0.22 mV at ff_hot.
+       When the supply share of the tail diode is fed from a quiet source, the ss_cold figure
+       stays at 1.10 mV, so the share is not the path.
+     - breaks ripple_bias at every corner (rest run)
+     - Every stage must rest balanced. One way is to AC-couple the buffer input and bias it
+       from a level that does not follow VDD, so the held LO does not switch the buffer. With
+       both LO legs held at lo_cm, so that the buffer is balanced, pair A reads 9 µV at
+       ss_cold and 18 µV at tt. The rest state cannot be fixed in the last stage alone,
+       because no input coupling separates 10 MHz from 0.5 GHz by more than their ratio.
+     - ripple_bias, rest run of the ripple bench at every corner
+   * - S2
+     - The drive's tail sits below its saturation voltage, and its drain is not quiet. At
+       rest the tail's VDS − VDSAT is +14 mV at ss_cold, −28 mV at tt, −42 mV at ss_hot and
+       −81 mV at ff_hot, and go/I is 0.81, 1.51, 1.69 and 3.27 /V against the plan's
+       0.8 /V. The plan's running figures leave it at about −18 mV at ss_hot. The buffer
+       outputs carry VDD as common mode, and the input coupling passes it, so the common
+       source carries 0.24 to 0.42 of the ripple. ΔI/I of the tail is 0.71 % (ss_cold) to
+       1.22 % (ff_hot) per 10 mV, and 1.03 % at ss_hot, not 0.5 %. The measured H is 0.097
+       to 0.129. The skewed term 0.079·R·I·(ΔI/I)·H is then about 54 µV at ss_cold, 67 µV at
+       ss_hot and 65 µV at ff_hot, against the plan's 34 µV. With the generator, feed and sink
+       terms (33 µV) the ss_hot budget reaches the 0.1 mV limit.
+     - takes the whole margin of ripple_bias in the skewed 2.7 GHz run. The D2 check, printed
+       at ss_cold alone, cannot see it.
+     - Raise vcm or give the tail a lower VDSAT so that go/I ≤ 0.8 /V at ss_hot and ff_hot.
+       The common-mode path of the input coupling cannot be filtered passively for the same
+       reason as in S1, so the tail must reject it.
+     - the tail's VDS − VDSAT and go/I printed at every corner from lo2g7, ripple_bias in the
+       skewed run
+   * - S3
+     - R·I of the drive at rest is 0.747 V at tt and ss_cold, 0.715 V at ss_hot, 0.773 V at
+       ff_cold and 0.692 V at ff_hot. The plan requires at least 0.75 V at both slow corners,
+       and ss_hot misses that. The plan's run gives 0.422 V at the gates at ss_hot, 22 mV over
+       lo_swing before mismatch. The vgs/R tail loses 5 % of its current from ss_cold to ss_hot
+       (2.73 to 2.59 mA).
+     - weakens the margin of lo_swing at ss_hot
+     - Size R·I for 0.75 V at ss_hot, for example with a slightly larger tail. The tt power at
+       rest is 6.53 mW (5.44 mA), which leaves room for about 0.5 mA.
+     - lo_swing at every corner, with the stage's R·I printed beside it
+   * - D1
+     - The swing followed the bias core.
+     - answered in part
+     - R·I now spreads 1.12× over the corners (0.692 to 0.773 V), where the core tails gave
+       1.9×, but ss_hot is 35 mV short of the plan's 0.75 V (S3).
+     - lo_swing
+   * - D2
+     - The tail was a mirror of nbias in triode.
+     - not answered at ss_hot and the fast corners
+     - The tail has its own near-weak-inversion reference and is saturated only at ss_cold
+       (+14 mV). Its VDS − VDSAT is −42 mV at ss_hot and −81 mV at ff_hot (S2).
+     - as S2
+   * - D3
+     - The ripple budget with the LO running was short.
+     - answered in the budget, not yet in a run
+     - H that includes the feed node measures 0.097 to 0.129, under the 0.14 of the plan. ΔI/I
+       is twice the budget (S2), so the skewed term is estimated at 54 to 67 µV. The skewed
+       run was not made.
+     - ripple_bias, skewed run
+   * - D4
+     - At rest the last stage was unbalanced.
+     - not answered
+     - The last stage now rests balanced (both drive drops 0.373 V at tt), but the buffer
+       before it rests switched and its ripple is amplified, at 0.22 to 1.10 mV (S1).
+     - as S1
+   * - D5
+     - The feeds drooped at 0.5 GHz.
+     - answered
+     - At ss_hot the pair's differential gate voltage is 0.47 V when the next LO edge starts
+       and 0.40 V 100 ps before the next crossing. The lo_end_500m row requires 0.25 V, and the
+       plan estimated 0.30 V. The input coupling droops about 3 % in a half period.
+     - lo_end_500m
+
+No fault was found in the start-up or the stability of the vgs/R tail reference. An operating
+point started from its zero-current state reaches 34 to 40 µA at every corner, because the leak
+(0.06 to 0.4 µA at power-up) removes that state. In a 1 µs ramp the reference reaches 90 % at
+0.52 µs (ff_hot) and 1.09 µs (ss_cold). The gates settle within 0.5 mV 0.89 µs (ss_cold) and
+0.99 µs (ss_hot) after VDD reaches 1.08 V. A 2 µA, 5 ns kick into the loop's dominant node
+overshoots by 1.0 to 1.8 % with no undershoot.
+
+The ripple bench was run afterwards on commit bb5566d (``signoff sim signoff/laiquad.toml
+ripple``, nominal devices): the rest run moves pair A 0.515 mV at tt and 1.12 mV at ss_cold, as S1
+predicts, while the 1 GHz run reads 0.024 and 0.008 mV. A scratch deck with a 120u/0.3u cascode
+under the buffer's second tail, its gate on the reference's ra, still read 0.90 mV at ss_cold,
+because at rest the second pair's on device has its gate at VDD and its drain 0.75 V lower, so
+it sits in triode and its drain follows the supply. The fix of S1 stays the balanced buffer, and
+S1 to S3 stand in ``signoff/pending``.

@@ -1,8 +1,8 @@
 # Laiquad
 
 Laiquad is the LO gate driver for the PMOS switching quad of a double-balanced
-Gilbert-cell mixer on IHP SG13G2. It buffers a CML LO of 0.5 to 2.7 GHz, squares it in
-one inverter chain per LO phase and AC-couples it onto the four switch gates. Each gate
+Gilbert-cell mixer on IHP SG13G2. It buffers a CML LO of 0.5 to 2.7 GHz in two CML stages,
+drives it from one symmetric CML stage onto the four switch gates through coupling capacitors. Each gate
 gets its own DC bias from a generator trimmed by a 7-bit code, so the offsets of both
 switching pairs can be cancelled together, which sets the mixer's IIP2 (total Voff
 cancellation, as in the doctoral thesis on multi-band multi-standard receiver front-ends
@@ -12,13 +12,13 @@ VDD and filtered against it, because the driver shares its supply with baseband 
 ```
  lo_p ─►┌────────────┐ outp ┌──────────────────────────────┐ g1 ─► M1 ┐ pair A
  lo_n ─►│ lo_buffer  │─────►│ gate_drive                   │ g2 ─► M2 ┘
-        │ CML, rppd  │ outn │ C_in, replica-biased chain   │ g3 ─► M3 ┐ pair B
-        └─────▲──────┘─────►│ per phase, C_c per gate,     │ g4 ─► M4 ┘
-              │ nbias       │ R_iso, C_dec, R_feed         │
+        │ CML, rppd  │ outn │ C_in, CML pair at vcm, rppd  │ g3 ─► M3 ┐ pair B
+        └─────▲──────┘─────►│ loads, C_c per gate,         │ g4 ─► M4 ┘
+              │ nbias       │ R_iso, C_dec, R_feed         │◄─ nbias, vcm
         ┌─────┴──────┐      └───▲──────▲──────▲──────▲─────┘
         │ bias       │          vb1    vb2    vb3    vb4
-        │ PMOS β-mult├─isink─►┌──────────────────────────┐
-        │ + start-up │        │ trim_array (4 generators)│◄─ code1..code4, 7 bits each
+        │ β-mult,    ├─isink─►┌──────────────────────────┐
+        │ vgs/R, vcm │        │ trim_array (4 generators)│◄─ code1..code4, 7 bits each
         └────────────┘        └──────────────────────────┘
 ```
 
@@ -40,9 +40,9 @@ The untrimmed code is 54 on every gate, the middle of the trim span.
 | Path | Contents |
 |---|---|
 | spice/laiquad.spice | top level `laiquad` |
-| spice/laiquad_bias.spice | constant-gm PMOS beta multiplier, start-up, filtered generator sinks with their gate-bias level shift, CML tail reference |
+| spice/laiquad_bias.spice | constant-gm PMOS beta multiplier, start-up, filtered generator sinks with their gate-bias level shift, the vgs/R tail reference of the CML stages, the drive's input level vcm |
 | spice/laiquad_lo_buffer.spice | CML buffer with rppd loads |
-| spice/laiquad_gate_drive.spice | self-biased inverter chains, coupling capacitors and gate feeds |
+| spice/laiquad_gate_drive.spice | symmetric CML stage with AC-coupled inputs, coupling capacitors and gate feeds |
 | spice/laiquad_trim_array.spice | four trimmable gate-bias generators |
 | layout/trim_array.py | common-centroid layout of the four generators (gdstk with the kit's PCells), written to build/gds by `make layout` |
 | bench/ | ngspice testbenches, the mixer load, the shared harness and the crossing runs |
@@ -125,7 +125,7 @@ output, runs the trim on the offset in operation, and prints IIP2 before and aft
 
 Two circuit slips are planted by signoff's faults check on copies of the project: bits 2 and 3
 of every generator built from each other's unit count (drawn to match, so LVS passes), which
-model_agreement catches, and both inverter chains fed from the same buffer output, which
+model_agreement catches, and both drive inputs coupled from the same buffer output, which
 lo_swing catches. A layout slip in the array is caught by LVS (signoff/trim_array.toml).
 
 ## Use
