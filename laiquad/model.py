@@ -278,6 +278,32 @@ def step_transfer(times, response, step_time, frequencies, settled=5):
     return np.array(transfer)
 
 
+def slow_split(times, response, slow, start, misfit=2e-3):
+    """Weights of slow nodes' own step responses in a step response, fitted after start.
+
+    After start the response must be a constant plus the weighted slow responses, within misfit
+    (rms over the response's last value). What is left once they are taken out has settled, so a
+    short record serves step_transfer, and each slow node's transfer is added back with its weight.
+    """
+    times = np.asarray(times, dtype=float)
+    response = np.asarray(response, dtype=float)
+    slow = np.atleast_2d(np.asarray(slow, dtype=float))
+    if times.ndim != 1 or response.shape != times.shape or slow.shape[1:] != times.shape:
+        raise ValueError("step responses need one sample a time")
+    if not (np.all(np.isfinite(response)) and np.all(np.isfinite(slow))):
+        raise ValueError("step responses must be finite")
+    keep = times >= start
+    if np.count_nonzero(keep) < len(slow) + 5:
+        raise ValueError("step response holds too few samples after its fast part")
+    design = np.column_stack([np.ones(np.count_nonzero(keep)), *slow[:, keep]])
+    coefficients = np.linalg.lstsq(design, response[keep], rcond=None)[0]
+    error = float(np.sqrt(np.mean((design @ coefficients - response[keep]) ** 2)))
+    relative = error / max(abs(response[-1]), 1e-12)
+    if relative > misfit:
+        raise ValueError(f"step response is no constant plus its slow nodes (misfit {relative:.2%})")
+    return coefficients[1:], relative
+
+
 def passive_transfer(gates, drives):
     """Transfer from the two drive nodes to the four gates, from a current injected at each drive node.
 
@@ -306,14 +332,15 @@ def pair_shift_mv(gate_transfer, first, second, ripple=10e-3):
 
 # lo noise
 
-def drive_noise_density(input_noise, input_slope, period, vdd, transfer):
-    """Estimated gate noise density from the drive chain's noise referred to its LO input.
+def drive_noise_density(input_noise, input_slope, period, swing, transfer):
+    """Estimated gate noise density from the drive stage's noise referred to its differential LO input.
 
-    A slow input noise v moves both crossings of the LO by v/S the opposite way, so the drive's
-    pulse widens by 2v/S and its LO-period mean moves by vdd 2v/(S T), which the passive path carries
-    to the gate. ngspice has no periodic noise analysis, so this is an estimate.
+    A slow input noise v moves both crossings of the LO by v/S the opposite way, so each drive's
+    pulse widens by 2v/S and its LO-period mean moves by swing 2v/(S T), drvp's one way and drvn's the
+    other, which the passive path carries to the gate. ngspice has no periodic noise analysis, so this
+    is an estimate.
     """
-    return np.abs(transfer) * vdd * 2 * np.asarray(input_noise, dtype=float) / (input_slope * period)
+    return np.abs(transfer) * swing * 2 * np.asarray(input_noise, dtype=float) / (input_slope * period)
 
 
 def band_rms(frequencies, density, low, high):

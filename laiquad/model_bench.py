@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 # signoff runs the benches side by side on one core each, so blas is held to one thread before numpy loads
@@ -20,12 +21,15 @@ from laiquad import measure, model, trim
 ROOT = Path.cwd()
 PAIRS = ((0, 1), (2, 3))
 RIPPLE_CODES = [0, 127, 127, 0]
-SUPPLY_FREQUENCIES = [1e6, 3e6, 10e6, 30e6, 100e6]
+SUPPLY_SWEEP = "dec 2 1e6 1e8"
 NOISE_BAND = (1e4, 2e7)
+NOISE_POINTS = 10
 NOISE_SPOT = 1e6
 STEP = 20e-3
-STEP_TIME = 10e-9
-STEP_RECORD = 60e-9
+PRESET = 4e-9
+STEP_TIME = 2e-9
+STEP_RECORD = 24e-9
+TAIL_START = 5e-9
 LO_PERIOD = 1 / model.LO_FREQUENCY
 BOLTZMANN = 1.380649e-23
 NUMBER = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
@@ -77,7 +81,10 @@ def device_deck(env, lines, control):
 def simulate(env, name, text):
     folder = env["folder"]
     (folder / f"{name}.sp").write_text(text)
+    start = time.monotonic()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with open(folder / "run_times.txt", "a") as times:
+        times.write(f"{name} {time.monotonic() - start:.1f} s\n")
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or FAILED.search(log):
@@ -146,10 +153,11 @@ def size_of(line, key):
 def law_check(env):
     control = []
     for code in model.CODES:
-        control += trim.operating_point([int(code)] * 4, env["vdd"], f"code_{code}")
-    trim.run(env, "sweep", control)
+        control += trim.set_codes([int(code)] * 4, env["vdd"]) + ["op", f"print {' '.join(trim.GATES)} > code_{code}.txt"]
+    simulate(env, "sweep", driver_deck(env, [model.UNTRIMMED] * 4, control))
 
-    gates = np.array([trim.state(env, f"code_{code}")[0] for code in model.CODES])
+    gates = np.array([pick(read_values(env["folder"] / f"code_{code}.txt"), trim.GATES, f"code_{code}.txt")
+                      for code in model.CODES])
     vsg = env["vdd"] - gates
     fitted = trim.CHARACTERISATION_CODES
     errors = []
@@ -214,8 +222,10 @@ def generator_devices(env, code=model.UNTRIMMED):
         smallest = min(unit["w"] for unit in units)
         for unit in units:
             unit["bit"] = int(round(math.log2(unit["w"] / smallest)))
+            unit["gate"] = gate
         if sorted(unit["bit"] for unit in units) != list(range(model.BITS)):
             raise ModelError(f"generator {gate}: trim units are not binary weighted")
+        diode[0]["gate"] = gate
         devices.append(diode[0])
         devices += [unit for unit in units if (code >> unit["bit"]) & 1]
     return devices
@@ -230,7 +240,8 @@ def fixed_devices():
     for words in bias:
         if words[0] in ("xk1", "xk2", "xk3", "xk4"):
             line = " ".join(words)
-            devices.append({"path": f"xdut.xbias.{words[0]}", "kind": "sg13_lv_nmos", "w": size_of(line, "w"), "l": size_of(line, "l")})
+            devices.append({"path": f"xdut.xbias.{words[0]}", "kind": "sg13_lv_nmos", "w": size_of(line, "w"),
+                            "l": size_of(line, "l"), "gate": int(words[0][-1])})
     return devices
 
 
@@ -251,7 +262,7 @@ def mismatch_steps(devices, resistors):
             sigma = model.device_sigma(device["kind"], term, device["w"], device["l"])
             parameter, nominal = {"delvto": ("delvto", 0.0), "factuo": ("factuo", 1.0),
                                   "dw": ("w", device["w"]), "dl": ("l", device["l"])}[term]
-            steps.append({"name": f"{device['path']}:{term}", "term": term, "path": device["path"],
+            steps.append({"name": f"{device['path']}:{term}", "term": term, "path": device["path"], "gate": device.get("gate"),
                           "apply": [f"alter {instance}[{parameter}] = {nominal + sigma:.9g}"],
                           "undo": [f"alter {instance}[{parameter}] = {nominal:.9g}"], "sigma": sigma})
     for path in resistors:
@@ -259,7 +270,7 @@ def mismatch_steps(devices, resistors):
         for term in ("rsh", "w", "l"):
             # the kit's nominal resistor models carry the mismatch sigmas and leave sw_mman off
             others = [other for other in ("rsh", "w", "l") if other != term]
-            steps.append({"name": f"{path}:{term}", "term": term, "path": path,
+            steps.append({"name": f"{path}:{term}", "term": term, "path": path, "gate": int(path[-1]),
                           "apply": [f"alter {instance}[sw_mman] = 1", f"alter {instance}[nsmm_{term}] = 1"]
                                    + [f"alter {instance}[nsmm_{other}] = 0" for other in others],
                           "undo": [f"alter {instance}[sw_mman] = 0"] + [f"alter {instance}[nsmm_{name}] = 1" for name in ("rsh", "w", "l")]})
@@ -275,17 +286,43 @@ def balance_cases():
     return cases
 
 
+def generator_batches(steps):
+    """Steps of the generators' chain, one of each gate a batch.
+
+    A term of gate k's generator, sink or level shift moves vb_k alone at dc, so the four gates'
+    terms can be applied in one operating point and read apart at the gates.
+    """
+    by_gate = {}
+    for step in steps:
+        if step["gate"] is not None:
+            by_gate.setdefault(step["gate"], []).append(step)
+    depth = max((len(group) for group in by_gate.values()), default=0)
+    return [[group[index] for group in by_gate.values() if index < len(group)] for index in range(depth)]
+
+
+def gate_shift(gate, change):
+    """Both pairs' offset change when gate (1 to 4) alone moves by change."""
+    shift = np.zeros(2)
+    shift[(gate - 1) // 2] = change if gate % 2 else -change
+    return shift
+
+
 def mismatch(env):
     """Each pair's offset sigma from every kit mismatch term of the switches and the generators' chain."""
     devices = fixed_devices() + generator_devices(env)
     steps = mismatch_steps(devices, level_shift_resistors())
+    switches = [step for step in steps if step["gate"] is None]
+    batches = generator_batches(steps)
     vdd = env["vdd"]
     control = []
     for index, codes in enumerate(balance_cases()):
         control += trim.set_codes(codes, vdd) + ["op", f"print {' '.join(trim.GATES + trim.DRAINS)} > balance_{index}.txt"]
     control += trim.set_codes([model.UNTRIMMED] * 4, vdd)
-    for index, step in enumerate(steps):
+    for index, step in enumerate(switches):
         control += step["apply"] + ["op", f"print {' '.join(trim.DRAINS)} > term_{index}.txt"] + step["undo"]
+    for index, batch in enumerate(batches):
+        control += [line for step in batch for line in step["apply"]] + ["op", f"print {' '.join(trim.GATES)} > batch_{index}.txt"]
+        control += [line for step in batch for line in step["undo"]]
     simulate(env, "mismatch", driver_deck(env, [model.UNTRIMMED] * 4, control))
 
     rows = [read_state(env, f"balance_{index}.txt") for index in range(len(balance_cases()))]
@@ -294,12 +331,17 @@ def mismatch(env):
     currents = [pair_currents(drains) for _, drains in rows]
     balance = model.PairBalance.fit(da, db, *zip(*currents))
     reference = currents[0]
+    reference_gates = rows[0][0]
 
-    shifts = []
-    for index in range(len(steps)):
+    found = {}
+    for index, step in enumerate(switches):
         drains = pick(read_values(env["folder"] / f"term_{index}.txt"), trim.DRAINS, f"term_{index}.txt")
-        shifts.append(model.offset_shift(pair_currents(drains), reference, balance.matrix))
-    shifts = np.array(shifts)
+        found[step["name"]] = model.offset_shift(pair_currents(drains), reference, balance.matrix)
+    for index, batch in enumerate(batches):
+        gates = pick(read_values(env["folder"] / f"batch_{index}.txt"), trim.GATES, f"batch_{index}.txt")
+        for step in batch:
+            found[step["name"]] = gate_shift(step["gate"], gates[step["gate"] - 1] - reference_gates[step["gate"] - 1])
+    shifts = np.array([found[step["name"]] for step in steps])
     sigma = model.offset_sigma(shifts)
     print(f"voff_sigma_a_mv = {sigma[0] * 1e3:.5g}")
     print(f"voff_sigma_b_mv = {sigma[1] * 1e3:.5g}")
@@ -336,7 +378,11 @@ def imposed_offsets(sigma, terms):
 # supply coupling and lo noise at rest
 
 DRIVES = ["v(xdut.xdrive.drvp)", "v(xdut.xdrive.drvn)"]
+INPUTS = ["v(xdut.xdrive.inp)", "v(xdut.xdrive.inn)"]
 INJECTIONS = ["iinjp xdut.xdrive.drvp 0 dc 0 ac 0", "iinjn xdut.xdrive.drvn 0 dc 0 ac 0"]
+# one source from inn into inp drives the pair differentially
+INPUT_INJECTION = "iinjin xdut.xdrive.inn xdut.xdrive.inp dc 0 ac 0"
+PAIR_DEVICES = ["xdut.xdrive.xmp", "xdut.xdrive.xmn"]
 
 
 def ac_control(sweep, prefix):
@@ -369,31 +415,32 @@ def passive_path(responses):
     return np.array([model.passive_transfer(gates[:, k], drives[:, k]) for k in range(gates.shape[1])])
 
 
-RECORDED = trim.GATES + DRIVES + ["v(xload.a)", "v(xload.b)", "v(xload.outp)", "v(xload.outn)",
-                                   "v(xdut.xdrive.inp)", "v(xdut.xdrive.inn)"]
+# the tail gate and the drive's input level, behind filters of tens of ns
+SLOW = ["v(xdut.xdrive.ntf)", "v(xdut.vcm)"]
+RECORDED = trim.GATES + DRIVES + ["v(xload.a)", "v(xload.b)", "v(xload.outp)", "v(xload.outn)"] + INPUTS + SLOW
 
 
 STATE = {"mn": "xdut.xbuf.mn", "mp": "xdut.xbuf.mp", "tail1": "xdut.xbuf.tail1", "tail2": "xdut.xbuf.tail2",
          "outp": "xdut.outp", "outn": "xdut.outn", "inp": "xdut.xdrive.inp", "inn": "xdut.xdrive.inn",
-         "a1p": "xdut.xdrive.a1p", "a1n": "xdut.xdrive.a1n", "a2p": "xdut.xdrive.a2p", "a2n": "xdut.xdrive.a2n",
-         "drvp": "xdut.xdrive.drvp", "drvn": "xdut.xdrive.drvn", "g1": "g1", "g2": "g2", "g3": "g3", "g4": "g4",
+         "drvp": "xdut.xdrive.drvp", "drvn": "xdut.xdrive.drvn", "cs": "xdut.xdrive.cs",
+         "g1": "g1", "g2": "g2", "g3": "g3", "g4": "g4",
          "f1": "xdut.xdrive.f1", "f2": "xdut.xdrive.f2", "f3": "xdut.xdrive.f3", "f4": "xdut.xdrive.f4",
          "load_a": "xload.a", "load_b": "xload.b", "load_outp": "xload.outp", "load_outn": "xload.outn"}
-PRESET = 60e-9
 
 
 def step_control(steps=(("flat", 0.0), ("step", STEP))):
-    """The LO at 1 GHz, without and then with a VDD step, both from the state a preset run ends in.
+    """The LO at 1 GHz, without and then with a VDD step, both from the state a short preset run ends in.
 
-    The chains' self-bias takes tens of ns to settle from fixed levels at the slow corners, and a step
-    taken on the way would read another state's response, so every node of the LO path starts where the
-    preset run left it (bench/lo_state.spice).
+    The operating point holds the LO at rest, where the buffer rests fully switched. Its outputs start
+    at their mean instead, which leaves the drive's input capacitors at their running charge, so the
+    preset run only brings the LO path into its cycle (bench/lo_state.spice).
     """
     control = ["set wr_singlescale", "set wr_vecnames", "op"]
     for parameter, node in STATE.items():
         control += [f"let value = v({node})", f"alterparam ic_{parameter} = $&value"]
+    control += ["let value = (v(xdut.outp) + v(xdut.outn)) / 2", "alterparam ic_outp = $&value", "alterparam ic_outn = $&value"]
     control += ["destroy all", "alterparam lo_run = 1", "reset",
-                f"tran 5p {PRESET:.6g} {PRESET - 2 * LO_PERIOD:.6g} 20p", "let last = length(time) - 1"]
+                f"tran 5p {PRESET:.6g} {PRESET - 2 * LO_PERIOD:.6g} 10p", "let last = length(time) - 1"]
     for parameter, node in STATE.items():
         control += [f"let value = v({node})[last]", f"alterparam ic_{parameter} = $&value"]
     control += ["destroy all"]
@@ -406,35 +453,51 @@ def step_control(steps=(("flat", 0.0), ("step", STEP))):
 
 def supply(env):
     """Each pair's differential gate-bias shift per 10 mV of VDD ripple against frequency, LO at 1 GHz."""
-    sweep = "lin 1 {0:.6g} {0:.6g}"
-    control = []
-    for index, frequency in enumerate(SUPPLY_FREQUENCIES):
-        control += [line.replace("__", str(index)) for line in ac_control(sweep.format(frequency), "supply__")]
+    control = ac_control(SUPPLY_SWEEP, "supply")
+    control += ["alter @vdd[acmag] = 1", f"ac {SUPPLY_SWEEP}",
+                f"wrdata supply_slow.txt {' '.join(f'real({n}) imag({n})' for n in SLOW)}", "alter @vdd[acmag] = 0"]
     simulate(env, "supply_ac", driver_deck(env, RIPPLE_CODES, control, INJECTIONS))
     simulate(env, "supply_step", driver_deck(env, RIPPLE_CODES, step_control(), start="bench/lo_state.spice"))
 
+    responses = read_ac(env, "supply")
+    frequencies = responses["vdd"][0]
+    table = measure.read_table(env["folder"] / "supply_slow.txt", ["frequency"] + [f"{part}({name})" for name in SLOW for part in ("real", "imag")])
+    if not np.allclose(table["frequency"], frequencies, rtol=1e-9):
+        raise ModelError("the supply sweeps differ")
+    slow_transfer = np.array([table[f"real({name})"] + 1j * table[f"imag({name})"] for name in SLOW])
+
     flat = read_transient(env, "tran_flat.txt")
     stepped = read_transient(env, "tran_step.txt")
+
+    def step_response(name):
+        centres, before = measure.period_average(flat["time"], flat[name], LO_PERIOD)
+        _, after = measure.period_average(stepped["time"], stepped[name], LO_PERIOD)
+        return centres, (after - before) / STEP
+
+    # The tail current follows vdd through filters of 20 to 50 ns, which a short record cannot wait
+    # out. The slow nodes' part of each drive mean is fitted against their own recorded responses and
+    # taken from their ac transfer instead, with the lo at rest, as they carry no lo.
+    slow = np.array([step_response(name)[1] for name in SLOW])
     drive_means = []
     for drive in DRIVES:
-        centres, before = measure.period_average(flat["time"], flat[drive], LO_PERIOD)
-        _, after = measure.period_average(stepped["time"], stepped[drive], LO_PERIOD)
-        response = (after - before) / STEP
-        drive_means.append(model.step_transfer(centres, response, STEP_TIME, SUPPLY_FREQUENCIES))
-        tail = response[-10:]
-        print(f"supply_drive_settle_{drive[-2]}_pct = {100 * (tail.max() - tail.min()) / max(abs(tail.mean()), 1e-12):.4g}")
+        centres, response = step_response(drive)
+        weights, misfit = model.slow_split(centres, response, slow, STEP_TIME + TAIL_START)
+        fast = model.step_transfer(centres, response - weights @ slow, STEP_TIME, frequencies)
+        drive_means.append(fast + weights @ slow_transfer)
+        print(f"supply_drive_misfit_{drive[-2]}_pct = {misfit * 100:.3g}")
     drive_means = np.array(drive_means)
 
+    transfer = passive_path(responses)
+    at_rest = responses["vdd"][1]
     shifts = {}
-    for index, frequency in enumerate(SUPPLY_FREQUENCIES):
-        responses = read_ac(env, f"supply{index}")
-        transfer = passive_path(responses)[0]
-        at_rest = responses["vdd"][1][:, 0]
-        gates = model.running_supply_transfer(at_rest[:4], at_rest[4:], transfer, drive_means[:, index])
-        label = f"{frequency / 1e6:g}mhz"
+    for index, frequency in enumerate(frequencies):
+        gates = model.running_supply_transfer(at_rest[:4, index], at_rest[4:, index], transfer[index], drive_means[:, index])
+        label = f"{frequency / 1e6:.3g}mhz"
         for pair, (first, second) in zip("ab", PAIRS):
             shifts[label, pair] = model.pair_shift_mv(gates, first, second)
             print(f"supply_{label}_{pair}_mv = {shifts[label, pair]:.5g}")
+    if ("10mhz", "a") not in shifts:
+        raise ModelError(f"the supply sweep {SUPPLY_SWEEP} does not hold 10 MHz")
     print(f"supply_10mhz_mv = {max(shifts['10mhz', 'a'], shifts['10mhz', 'b']):.5g}")
     return flat
 
@@ -450,8 +513,6 @@ def running_record(env, codes=(model.UNTRIMMED,) * 4):
 
 
 NOISE_OUTPUTS = {"g1": "v(g1)", "g2": "v(g2)", "g3": "v(g3)", "g4": "v(g4)", "pair_a": "v(g1,g2)", "pair_b": "v(g3,g4)"}
-CHAIN_INJECTIONS = ["iinjinp xdut.xdrive.inp 0 dc 0 ac 0", "iinjinn xdut.xdrive.inn 0 dc 0 ac 0"]
-LAST_STAGES = ["xdut.xdrive.xn3p", "xdut.xdrive.xn3n"]
 
 
 def resistor_noise(env):
@@ -470,27 +531,25 @@ def resistor_noise(env):
 
 
 def noise(env, record):
-    """Gate-bias noise with the drives at a rail, and an estimate of the drive's own noise at the gates."""
+    """Gate-bias noise with the drive's pair held off, and an estimate of the drive's own noise at the gates."""
     low, high = NOISE_BAND
-    sweep = f"dec 20 {low:g} {high:g}"
-    control = ["set wr_singlescale", "set wr_vecnames", "alter @vdd[acmag] = 1"]
-    for side in ("p", "n"):
-        control += [f"noise v(xdut.xdrive.drv{side}) vdd {sweep}", "setplot noise1",
-                    f"wrdata noise_drv{side}.txt onoise_spectrum", "destroy all"]
-    control += ["alter @vdd[acmag] = 0"] + ac_control(sweep, "noise_ac")
-    for side in ("p", "n"):
-        control += [f"alter @iinjin{side}[acmag] = 1", f"ac lin 1 {model.LO_FREQUENCY:g} {model.LO_FREQUENCY:g}",
-                    f"print v(xdut.xdrive.drv{side}) v(xdut.xdrive.in{side}) > chain_{side}.txt",
-                    f"alter @iinjin{side}[acmag] = 0", "destroy all"]
+    sweep = f"dec {NOISE_POINTS} {low:g} {high:g}"
+    control = ["set wr_singlescale", "set wr_vecnames", "alter @vdd[acmag] = 1",
+               f"noise v(xdut.xdrive.drvp, xdut.xdrive.drvn) vdd {sweep}", "setplot noise1",
+               "wrdata noise_drive.txt onoise_spectrum", "destroy all", "alter @vdd[acmag] = 0"]
+    control += ac_control(sweep, "noise_ac")
+    control += ["alter @iinjin[acmag] = 1", f"ac {sweep}",
+                "let gain = mag((v(xdut.xdrive.drvp) - v(xdut.xdrive.drvn)) / (v(xdut.xdrive.inp) - v(xdut.xdrive.inn)))",
+                "wrdata drive_gain.txt gain", "alter @iinjin[acmag] = 0", "destroy all"]
 
-    # At rest every chain idles in class A at its trip point, where it amplifies the noise of the
-    # buffer and the bias core onto the gates. A running drive sits at a rail, so each last stage is
-    # held at vdd here by a 1 V threshold shift on its NMOS.
-    control += [f"alter @n.{stage}.nsg13_lv_nmos[delvto] = 1" for stage in LAST_STAGES]
+    # At rest the pair sits balanced and passes the noise of its input feeds on to the gates, which a
+    # running stage does only at its crossings (the estimate below). Both pair devices are held off here
+    # by a 1 V threshold shift, so the drives sit at vdd.
+    control += [f"alter @n.{device}.nsg13_lv_nmos[delvto] = 1" for device in PAIR_DEVICES]
     control += ["op", f"print {' '.join(DRIVES)} > rail.txt", "destroy all", "alter @vdd[acmag] = 1"]
     for label, output in NOISE_OUTPUTS.items():
         control += [f"noise {output} vdd {sweep}", "setplot noise1", f"wrdata noise_{label}.txt onoise_spectrum", "destroy all"]
-    simulate(env, "noise", driver_deck(env, [model.UNTRIMMED] * 4, control, INJECTIONS + CHAIN_INJECTIONS))
+    simulate(env, "noise", driver_deck(env, [model.UNTRIMMED] * 4, control, INJECTIONS + [INPUT_INJECTION]))
 
     rail = pick(read_values(env["folder"] / "rail.txt"), DRIVES, "rail.txt")
     if np.min(rail) < env["vdd"] - 0.05:
@@ -507,25 +566,32 @@ def noise(env, record):
     gates = [model.band_rms(frequencies, densities[f"g{k}"], low, high) for k in range(1, 5)]
     print(f"noise_gate_nv = {max(gates) * 1e9:.5g}")
 
-    # drive estimate: the chain's noise at its output, referred to its input by its gain at the LO,
-    # moves the crossings against the LO's slope there
+    # drive estimate: the stage's differential output noise at rest, where it sits on its crossing,
+    # referred to its input by its gain and turned into crossing shifts by the running input's slope
     responses = read_ac(env, "noise_ac")
     transfer = interpolate_complex(frequencies, responses["p"][0], passive_path(responses))
-    equivalent = []
-    for side in ("p", "n"):
-        table = measure.read_table(env["folder"] / f"noise_drv{side}.txt", ["frequency", "onoise_spectrum"])
-        if not np.allclose(table["frequency"], frequencies, rtol=1e-9):
-            raise ModelError("the noise sweeps differ")
-        chain = read_complex(env["folder"] / f"chain_{side}.txt")
-        gain = abs(chain[f"v(xdut.xdrive.drv{side})"] / chain[f"v(xdut.xdrive.in{side})"])
-        equivalent.append((table["onoise_spectrum"] / gain, input_slope(record, f"v(xdut.xdrive.in{side})")))
-    estimate = {}
-    for label, (first, second) in [(f"g{k + 1}", (k, None)) for k in range(4)] + [("pair_a", PAIRS[0]), ("pair_b", PAIRS[1])]:
-        parts = []
-        for drive, (density, slope) in enumerate(equivalent):
-            path = transfer[:, first, drive] - (transfer[:, second, drive] if second is not None else 0)
-            parts.append(model.drive_noise_density(density, slope, LO_PERIOD, env["vdd"], path))
-        estimate[label] = np.sqrt(parts[0] ** 2 + parts[1] ** 2)
+    output = measure.read_table(env["folder"] / "noise_drive.txt", ["frequency", "onoise_spectrum"])
+    if not np.allclose(output["frequency"], frequencies, rtol=1e-9):
+        raise ModelError("the noise sweeps differ")
+    # ac spreads its points to end on the stop frequency and noise does not, so they differ by up to 0.3 %
+    table = measure.read_table(env["folder"] / "drive_gain.txt", ["frequency", "gain"])
+    if len(table["frequency"]) != len(frequencies) or not np.allclose(table["frequency"], frequencies, rtol=1e-2):
+        raise ModelError("the drive's gain and noise sweeps differ")
+    if not np.all(table["gain"] > 0):
+        raise ModelError("the drive stage shows no gain")
+    gain = np.interp(np.log(frequencies), np.log(table["frequency"]), table["gain"])
+    input_noise = output["onoise_spectrum"] / gain
+    slope = crossing_slope(record)
+    swing = drive_swing(record)
+    print(f"drive_input_noise_1mhz_nv_rthz = {np.interp(math.log(NOISE_SPOT), np.log(frequencies), input_noise) * 1e9:.5g}")
+    print(f"drive_input_slope_v_per_ns = {slope * 1e-9:.4g}")
+    print(f"drive_swing_v = {swing:.4g}")
+
+    # an input offset moves drvp's mean one way and drvn's the other
+    paths = {f"g{k + 1}": transfer[:, k, 0] - transfer[:, k, 1] for k in range(4)}
+    paths["pair_a"] = paths["g1"] - paths["g2"]
+    paths["pair_b"] = paths["g3"] - paths["g4"]
+    estimate = {label: model.drive_noise_density(input_noise, slope, LO_PERIOD, swing, path) for label, path in paths.items()}
     gate_band = max(model.band_rms(frequencies, estimate[f"g{k}"], low, high) for k in range(1, 5))
     print(f"noise_drive_estimate_nv = {gate_band * 1e9:.5g}")
     for pair in "ab":
@@ -544,11 +610,30 @@ def interpolate_complex(frequencies, grid, values):
     return np.array(result).T.reshape((len(frequencies),) + values.shape[1:])
 
 
-def input_slope(record, name):
-    """Steepest slope of a chain input over the last LO periods of a running record (V/s)."""
-    time = record["time"]
-    keep = time >= time[-1] - 3 * LO_PERIOD
-    return float(np.max(np.abs(np.gradient(record[name][keep], time[keep]))))
+def last_periods(record, periods=3):
+    time = np.asarray(record["time"], dtype=float)
+    keep = time >= time[-1] - periods * LO_PERIOD
+    if time[-1] - time[0] < periods * LO_PERIOD or np.count_nonzero(keep) < 20 * periods:
+        raise ModelError("the running record is too short or too coarse for its last periods")
+    return keep
+
+
+def crossing_slope(record):
+    """Mean slope of the drive's differential input at its zero crossings over the last LO periods (V/s)."""
+    keep = last_periods(record)
+    time = np.asarray(record["time"], dtype=float)[keep]
+    difference = np.asarray(record[INPUTS[0]], dtype=float)[keep] - np.asarray(record[INPUTS[1]], dtype=float)[keep]
+    crossings = np.nonzero(np.sign(difference[:-1]) * np.sign(difference[1:]) < 0)[0]
+    if len(crossings) < 4:
+        raise ModelError(f"the drive's input crosses zero {len(crossings)} times in its last periods")
+    slopes = np.abs(difference[crossings + 1] - difference[crossings]) / (time[crossings + 1] - time[crossings])
+    return float(np.mean(slopes))
+
+
+def drive_swing(record):
+    """Peak-to-peak of each drive node over the last LO periods, the mean of both (V)."""
+    keep = last_periods(record)
+    return float(np.mean([np.ptp(np.asarray(record[drive], dtype=float)[keep]) for drive in DRIVES]))
 
 
 # iip2 parameters from block runs
@@ -660,7 +745,10 @@ def mixer_parameters(env, table):
 def iip2(env, parameters, prelude, imposed):
     if not hasattr(trim, "trim_sample"):
         raise ModelError("the trim on the offset in operation (trim.trim_sample) is not built, so the iip2 before and after trim is not known")
+    start = time.monotonic()
     result = trim.trim_sample(env, prelude)
+    with open(env["folder"] / "run_times.txt", "a") as times:
+        times.write(f"trim_sample {time.monotonic() - start:.1f} s\n")
     for name in ("codes", "before", "after"):
         if name not in result:
             raise ModelError(f"the trim returned no {name}")

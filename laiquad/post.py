@@ -37,6 +37,7 @@ SETTLED_TAIL = 0.5e-6
 
 SWING_PERIODS = 4
 RIPPLE_FREQUENCY = 10e6
+REST_WINDOW = 1e-9
 
 
 def pairs(table):
@@ -174,13 +175,15 @@ def ripple_run(folder, name, lo_frequency):
 
 
 def ripple_at_rest(folder, name):
+    # averaged over 1 ns windows like the 1 GHz record, so the figure is read the same way
     table = read_table(folder / name, ("time",) + GATES)
     t = table["time"]
     shifts, drifts = [], []
     for pair in pairs(table):
-        t_whole, pair_whole, _ = whole_periods(t, pair, RIPPLE_FREQUENCY)
-        shifts.append(tone_over_periods(t_whole, pair_whole, RIPPLE_FREQUENCY))
-        drifts.append(abs(drift_over_periods(t_whole, pair_whole, RIPPLE_FREQUENCY)))
+        centres, averages = period_average(t, pair, REST_WINDOW)
+        centres, averages, _ = whole_periods(centres, averages, RIPPLE_FREQUENCY)
+        shifts.append(tone_over_periods(centres, averages, RIPPLE_FREQUENCY))
+        drifts.append(abs(drift_over_periods(centres, averages, RIPPLE_FREQUENCY)))
     return max(shifts) * 1e3, max(drifts) * 1e3
 
 

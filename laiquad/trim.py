@@ -29,26 +29,24 @@ NUMBER = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 # every node that holds charge in the lo path, and the bias nodes behind each feed
 BUFFER = ["xdut.xbuf.mn", "xdut.xbuf.mp", "xdut.xbuf.tail1", "xdut.xbuf.tail2", "xdut.outp", "xdut.outn"]
 INPUTS = ["xdut.xdrive.inp", "xdut.xdrive.inn"]
-FIRST_OUTPUTS = {"xdut.xdrive.inp": "xdut.xdrive.a1p", "xdut.xdrive.inn": "xdut.xdrive.a1n"}
-CHAINS = INPUTS + ["xdut.xdrive.a1p", "xdut.xdrive.a1n", "xdut.xdrive.a2p", "xdut.xdrive.a2n", "xdut.xdrive.drvp", "xdut.xdrive.drvn"]
+INPUT_LEVEL = "xdut.vcm"
+DRIVE = INPUTS + ["xdut.xdrive.drvp", "xdut.xdrive.drvn", "xdut.xdrive.cs", "xdut.xdrive.ntf"]
 LOAD = ["xload.a", "xload.b", "xload.outp", "xload.outn", "xload.vpsrc", "xload.vgm", "xload.sa", "xload.sb", "xload.sr"]
 # the beta multiplier's own nodes are left to the operating point, which stalls at ff_hot when they are held
-REFERENCES = ["lo_p", "lo_n", "xdut.nbias", "xdut.xbias.nsink", "xdut.xbias.ngf"]
+REFERENCES = ["lo_p", "lo_n", "xdut.nbias", INPUT_LEVEL, "xdut.xbias.nsink", "xdut.xbias.ngf"]
 FEEDS = [f"xdut.xdrive.f{k}" for k in range(1, 5)]
 GATE_NODES = ["g1", "g2", "g3", "g4"]
 BIAS = [f"xdut.vb{k}" for k in range(1, 5)] + [f"xdut.xbias.vm{k}" for k in range(1, 5)] + [f"xdut.vd{k}" for k in range(1, 5)]
-HELD = REFERENCES + BUFFER + CHAINS + LOAD + FEEDS + GATE_NODES + BIAS
+# slow nodes whose mean settles on its static level, the inputs' on vcm's because no mean current flows through R_b
+LEVELS = INPUTS + [INPUT_LEVEL, "xdut.xdrive.ntf", "xdut.nbias"]
+HELD = REFERENCES + BUFFER + DRIVE + LOAD + FEEDS + GATE_NODES + BIAS
 PROBES = DRAINS + [f"v({node})" for node in HELD]
 
 LO_FREQUENCY = 1e9
 PERIOD = 1 / LO_FREQUENCY
 STEP = 5e-12
-# from the dc state, then each from the state before, ended by its corrections
+# the first from the dc state, each later one from the corrected end of the one before
 SETTLE_PERIODS = [4, 12, 12, 8]
-WINDOW = 4
-# the first stage's large-signal gain from input mean to output mean, about 0.8 at tt and 1.5 at ss_cold
-GAIN_RANGE = (0.2, 5.0)
-GAIN_DEFAULT = 1.0
 LEAD_PERIODS = 3
 RECORD_PERIODS = 4
 APPLIES = 3
@@ -139,6 +137,9 @@ def read_values(path):
 
 def run(env, name, control, prelude=(), initial=None, record=None):
     folder = env["folder"]
+    # a run that dies before its readback must not leave the one before to be read as its own
+    for stale in ("reference", "draw"):
+        (folder / f"{stale}.txt").unlink(missing_ok=True)
     (folder / f"{name}.sp").write_text(deck(env, [*prelude, *reference(env["vdd"]), *control], initial))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
@@ -193,6 +194,11 @@ def characterise(env, prelude=(), record=None):
         balance_codes.append([model.UNTRIMMED, model.UNTRIMMED, model.UNTRIMMED + step, model.UNTRIMMED])
     for index, codes in enumerate(balance_codes):
         control += operating_point(codes, vdd, f"balance_{index}")
+
+    # the static points that the sensitivity records restart from
+    steps = dict(zip(("running_a", "running_b"), stepped([model.UNTRIMMED] * 4)))
+    for label, codes in steps.items():
+        control += operating_point(codes, vdd, f"{label}_probe", PROBES)
     run(env, "characterise", control, prelude, record=record)
 
     gates = np.array([state(env, f"char_{code}")[0] for code in CHARACTERISATION_CODES])
@@ -204,7 +210,8 @@ def characterise(env, prelude=(), record=None):
     ia, ib = zip(*(pair_currents(d) for _, d in rows))
     balance = model.PairBalance.fit(da, db, ia, ib)
     untrimmed = np.array([da[0], db[0]])
-    return generators, balance, untrimmed
+    probes = {label: static_nodes(env, f"{label}_probe") for label in steps}
+    return generators, balance, untrimmed, probes
 
 
 def neighbour(code):
@@ -239,6 +246,7 @@ def transient(env, name, codes, periods, kept, nodes=HELD, prelude=(), initial=N
     """
     vdd = env["vdd"]
     stop = periods * PERIOD
+    first = stop - kept * PERIOD
     voltages = [f"v({node})" for node in nodes]
     control = operating_point(codes, vdd, f"{name}_static", PROBES)
     control += lo_source(vdd)
@@ -246,12 +254,13 @@ def transient(env, name, codes, periods, kept, nodes=HELD, prelude=(), initial=N
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(nodes)} {' '.join(drain[2:-1] + '#branch' for drain in DRAINS)}",
-        f"tran {STEP:.6g} {stop:.6g} {stop - kept * PERIOD:.6g} {STEP:.6g}",
+        # ngspice puts its first point a tenth of a step after a nonzero start, so the table starts a step early
+        f"tran {STEP:.6g} {stop:.6g} {max(first - STEP, 0):.6g} {STEP:.6g}",
         f"wrdata {name}.txt {' '.join(voltages + DRAINS)}",
     ]
     run(env, name, control, prelude, initial, record)
     table = measure.read_table(env["folder"] / f"{name}.txt", ["time"] + voltages + DRAINS)
-    if table["time"][-1] < stop * (1 - 1e-9) or table["time"][0] > stop - kept * PERIOD + 1e-15:
+    if table["time"][-1] < stop * (1 - 1e-9) or table["time"][0] > first + 1e-15:
         raise TrimError(f"{name}.txt does not span its {kept} periods")
     return table, state(env, f"{name}_static"), static_nodes(env, f"{name}_static")
 
@@ -276,48 +285,27 @@ def end_state(table):
     return {node: float(table[f"v({node})"][-1]) for node in HELD}
 
 
-def self_bias_level(inputs, outputs, window=WINDOW):
-    """Where a first stage's input settles, from its period means and its output's over one run.
-
-    No mean current flows through R_b in the steady state, so the input settles where its mean meets
-    the output's. The output's mean falls by a gain for each volt that the input's rises, and the
-    gain is taken from the change between the run's first and last windows.
-    """
-    inputs = np.asarray(inputs, dtype=float)
-    outputs = np.asarray(outputs, dtype=float)
-    if inputs.shape != outputs.shape or len(inputs) < 2 * window:
-        raise TrimError(f"a self-bias level needs {2 * window} period means of input and output")
-    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
-        raise TrimError("a self-bias level needs finite period means")
-    rise = np.mean(inputs[-window:]) - np.mean(inputs[:window])
-    fall = np.mean(outputs[:window]) - np.mean(outputs[-window:])
-    gain = np.clip(fall / rise, *GAIN_RANGE) if abs(rise) > 1e-5 else GAIN_DEFAULT
-    return float(inputs[-1] + (outputs[-1] - inputs[-1]) / (1 + gain))
-
-
-def settle_shifts(table, static, inputs=None):
+def settle_shifts(table, static, levels=True):
     """Moves of the held nodes at the end of a settling run.
 
-    The diode chains go to their static levels and each feed and its gate by as much as puts the
-    feed's mean over the last period on its static bias node, where no mean current flows through
-    R_iso. inputs "trip" puts each first stage's input mean on its static trip point, "settled" on
-    the level where no mean current flows through R_b, and None leaves it.
+    The diode chains go to their static levels. Each feed and its gate move by as much as puts their
+    means over the last period on the static bias node, because no mean current flows through R_iso
+    or R_feed. With levels, the drive inputs, vcm, nbias and the tail gate move the same way onto their
+    static levels.
     """
+    missing = [node for node in HELD if f"v({node})" not in table]
+    if missing:
+        raise TrimError(f"the settling record lacks {', '.join(missing)}")
     state_now = end_state(table)
     shifts = {}
-    for node in INPUTS:
-        means = period_means(table, f"v({node})")
-        if inputs == "trip":
-            shifts[node] = static[node] - means[-1]
-        elif inputs == "settled":
-            shifts[node] = self_bias_level(means, period_means(table, f"v({FIRST_OUTPUTS[node]})")) - means[-1]
-        elif inputs is not None:
-            raise TrimError(f"unknown input correction {inputs}")
+    if levels:
+        for node in LEVELS:
+            shifts[node] = static[node] - period_means(table, f"v({node})")[-1]
     for node in BIAS:
         shifts[node] = static[node] - state_now[node]
     for gate in range(4):
-        feed = period_means(table, f"v({FEEDS[gate]})")[-1]
-        shifts[FEEDS[gate]] = shifts[GATE_NODES[gate]] = static[BIAS[gate]] - feed
+        for node in (FEEDS[gate], GATE_NODES[gate]):
+            shifts[node] = static[BIAS[gate]] - period_means(table, f"v({node})")[-1]
     return shifts
 
 
@@ -331,17 +319,15 @@ def shifted(values, shifts):
 def settle(env, prelude=(), record=None):
     """Running state at the untrimmed codes on an lo period boundary, with the slow nodes where they settle.
 
-    The first stage's input settles with about 16 ns at tt and 33 ns at ss_cold, the diode nodes and
-    feeds with 30 to 100 ns. The first run starts from the dc state. Each run after it starts from
-    the state the run before ended in, moved by settle_shifts. The last run leaves the inputs alone
-    and lets the gates and feeds take up the step of the drive means that the input moves cause.
+    The drive inputs settle with about 15 ns, vcm with 52 ns, the tail gate with 33 ns and the feeds
+    with 60 to 100 ns. The first run starts from the dc state, and each run after it from the state
+    the run before ended in, moved by settle_shifts.
     """
     codes = [model.UNTRIMMED] * 4
     initial = None
     for index, periods in enumerate(SETTLE_PERIODS):
         table, _, static = transient(env, f"settle_{index}", codes, periods, periods, HELD, prelude, initial, record)
-        inputs = "trip" if index == 0 else "settled" if index < len(SETTLE_PERIODS) - 1 else None
-        initial = shifted(end_state(table), settle_shifts(table, static, inputs))
+        initial = shifted(end_state(table), settle_shifts(table, static))
     return initial, static
 
 
@@ -350,11 +336,16 @@ def restart_shifts(start_static, static):
     return {node: static[node] - start_static[node] for node in BIAS + FEEDS + GATE_NODES}
 
 
-def running(env, name, codes, start, start_static, periods=LEAD_PERIODS + RECORD_PERIODS, prelude=(), record=None):
-    """Both pairs' lo-period-averaged differential drain currents at codes, from the settled state."""
-    vdd = env["vdd"]
-    run(env, f"{name}_probe", operating_point(codes, vdd, f"{name}_probe", PROBES), prelude, record=record)
-    initial = shifted(start, restart_shifts(start_static, static_nodes(env, f"{name}_probe")))
+def running(env, name, codes, start, start_static, static=None, periods=LEAD_PERIODS + RECORD_PERIODS, prelude=(), record=None):
+    """Both pairs' lo-period-averaged differential drain currents at codes, from the settled state.
+
+    static holds the static point at codes where the characterisation already took it, and a run
+    of its own takes it otherwise.
+    """
+    if static is None:
+        run(env, f"{name}_probe", operating_point(codes, env["vdd"], f"{name}_probe", PROBES), prelude, record=record)
+        static = static_nodes(env, f"{name}_probe")
+    initial = shifted(start, restart_shifts(start_static, static))
     table, (gates, drains), _ = transient(
         env, name, codes, periods, RECORD_PERIODS, GATE_NODES + FEEDS, prelude, initial, record
     )
@@ -424,7 +415,7 @@ def trim_sample(env, prelude=()):
     record = []
     prelude = list(prelude)
     vdd = env["vdd"]
-    generators, balance, untrimmed = characterise(env, prelude, record)
+    generators, balance, untrimmed, probes = characterise(env, prelude, record)
     gates_model = np.array([vdd - generator.vsg(model.CODES) for generator in generators])
 
     def predicted(codes):
@@ -433,11 +424,11 @@ def trim_sample(env, prelude=()):
     start, start_static = settle(env, prelude, record)
     codes = [model.UNTRIMMED] * 4
     step_a, step_b = stepped(codes)
-    base = running(env, "running_0", codes, start, start_static, prelude=prelude, record=record)
+    base = running(env, "running_0", codes, start, start_static, start_static, prelude=prelude, record=record)
     matrix = sensitivity(
         base,
-        running(env, "running_a", step_a, start, start_static, prelude=prelude, record=record),
-        running(env, "running_b", step_b, start, start_static, prelude=prelude, record=record),
+        running(env, "running_a", step_a, start, start_static, probes["running_a"], prelude=prelude, record=record),
+        running(env, "running_b", step_b, start, start_static, probes["running_b"], prelude=prelude, record=record),
     )
     before = offsets(matrix, base["current"])
 
@@ -471,7 +462,7 @@ def trim_sample(env, prelude=()):
 def long_record(env, result, prelude=()):
     """The trimmed codes once more from the same state, recorded at the end of a run of LONG_PERIODS."""
     case = running(
-        env, "long", result["codes"], result["start"], result["start_static"], LONG_PERIODS, prelude, result["record"]
+        env, "long", result["codes"], result["start"], result["start_static"], None, LONG_PERIODS, prelude, result["record"]
     )
     return offsets(result["sensitivity"], case["current"]), same_draw(result["record"])
 

@@ -177,6 +177,40 @@ def test_step_transfer_of_a_first_order_path(gain):
     assert np.allclose(transfer, expected, rtol=0.02)
 
 
+def slow_case(gain, drift=0.0):
+    # a fast part settled in a few ns and a slow node with a 40 ns pole, recorded for 20 ns after the step
+    times = np.arange(0, 24e-9, 0.25e-9)
+    elapsed = np.clip(times - 2e-9, 0, None)
+    slow = np.where(times > 2e-9, 0.5 * (1 - np.exp(-elapsed / 40e-9)), 0.0)
+    fast = np.where(times > 2e-9, 0.7 * (1 - np.exp(-elapsed / 0.5e-9)), 0.0)
+    return times, gain * (fast + 0.2 * slow) + drift * np.sin(2 * np.pi * elapsed / 10e-9), slow
+
+
+@pytest.mark.parametrize("gain", [1.0, 2.0])
+def test_slow_split_rebuilds_a_transfer_past_a_short_record(gain):
+    times, response, slow = slow_case(gain)
+    weights, misfit = model.slow_split(times, response, [slow], 7e-9)
+    assert weights == pytest.approx([0.2 * gain], rel=1e-3)
+    assert misfit < 1e-4
+    frequencies = np.array([1e6, 10e6, 30e6])
+    omega = 2j * np.pi * frequencies
+    transfer = model.step_transfer(times, response - weights @ [slow], 2e-9, frequencies) + weights[0] * 0.5 / (1 + omega * 40e-9)
+    assert np.allclose(transfer, gain * (0.7 / (1 + omega * 0.5e-9) + 0.1 / (1 + omega * 40e-9)), rtol=0.01)
+    assert abs(model.step_transfer(times, response, 2e-9, [1e6])[0] - gain * 0.8) > 0.03 * gain
+
+
+def test_slow_split_refuses_a_wander_its_slow_nodes_do_not_explain():
+    times, response, slow = slow_case(1.0, drift=0.01)
+    with pytest.raises(ValueError):
+        model.slow_split(times, response, [slow], 7e-9)
+
+
+def test_slow_split_refuses_a_record_without_samples_after_the_fast_part():
+    times, response, slow = slow_case(1.0)
+    with pytest.raises(ValueError):
+        model.slow_split(times, response, [slow], 23e-9)
+
+
 def test_step_transfer_refuses_a_short_record():
     times, response = first_order_step(20e-9, stop=12e-9)
     with pytest.raises(ValueError):
@@ -445,3 +479,60 @@ def test_mechanisms_follow_their_own_parameters():
     assert first["tail"] - second["tail"] == pytest.approx(6.02, abs=0.01)
     assert second["direct"] == pytest.approx(first["direct"], abs=1e-6)
     assert second["capacitance"] == pytest.approx(first["capacitance"], abs=1e-6)
+
+
+# drive stage and mismatch batches
+
+def running_inputs(amplitude=0.3, period=1e-9, stop=6e-9, step=5e-12):
+    time = np.arange(0, stop + step / 2, step)
+    phase = 2 * np.pi * time / period
+    return {"time": time, "v(xdut.xdrive.inp)": 0.5 + amplitude / 2 * np.sin(phase),
+            "v(xdut.xdrive.inn)": 0.5 - amplitude / 2 * np.sin(phase),
+            "v(xdut.xdrive.drvp)": 0.8 + 0.35 * np.tanh(4 * np.sin(phase)),
+            "v(xdut.xdrive.drvn)": 0.8 - 0.35 * np.tanh(4 * np.sin(phase))}
+
+
+@pytest.mark.parametrize("amplitude", [0.3, 0.6])
+def test_crossing_slope_of_a_sine(amplitude):
+    # a differential sine of peak a crosses zero at 2 pi f a
+    record = running_inputs(amplitude)
+    assert model_bench.crossing_slope(record) == pytest.approx(2 * np.pi * 1e9 * amplitude, rel=2e-3)
+
+
+def test_crossing_slope_refuses_an_input_that_never_crosses():
+    record = running_inputs()
+    record["v(xdut.xdrive.inn)"] = record["v(xdut.xdrive.inn)"] - 1.0
+    with pytest.raises(model_bench.ModelError):
+        model_bench.crossing_slope(record)
+
+
+def test_crossing_slope_refuses_a_short_record():
+    record = {name: values[:100] for name, values in running_inputs().items()}
+    with pytest.raises(model_bench.ModelError):
+        model_bench.crossing_slope(record)
+
+
+def test_drive_swing_is_peak_to_peak():
+    assert model_bench.drive_swing(running_inputs()) == pytest.approx(0.7 * np.tanh(4), rel=1e-4)
+
+
+@pytest.mark.parametrize("gate, expected", [(1, [1e-3, 0]), (2, [-1e-3, 0]), (3, [0, 1e-3]), (4, [0, -1e-3])])
+def test_gate_shift_signs(gate, expected):
+    assert np.allclose(model_bench.gate_shift(gate, 1e-3), expected)
+
+
+def test_generator_batches_take_one_step_of_each_gate():
+    steps = [{"name": f"s{gate}_{index}", "gate": gate} for gate in (1, 2, 3, 4) for index in range(3)]
+    steps += [{"name": "g4_extra", "gate": 4}, {"name": "switch", "gate": None}]
+    batches = model_bench.generator_batches(steps)
+    assert len(batches) == 4
+    assert all(sorted(step["gate"] for step in batch) == [1, 2, 3, 4] for batch in batches[:3])
+    assert [step["name"] for step in batches[3]] == ["g4_extra"]
+    assert sum(len(batch) for batch in batches) == 13
+
+
+def test_mismatch_steps_carry_the_generator_gate():
+    device = {"path": "xdut.xbias.xk3", "kind": "sg13_lv_nmos", "w": 128e-6, "l": 4e-6, "gate": 3}
+    steps = model_bench.mismatch_steps([device], ["xdut.xbias.xls2"])
+    assert {step["gate"] for step in steps if step["path"] == "xdut.xbias.xk3"} == {3}
+    assert {step["gate"] for step in steps if step["path"] == "xdut.xbias.xls2"} == {2}

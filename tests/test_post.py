@@ -372,6 +372,7 @@ def test_ripple_worst(tmp_path, order):
     second = (10e-6, -40e-6, -50e-6, 40e-6)[::order]
     write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, first))
     write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, second, duty=0.5275))
+    write_table(tmp_path / "ripple_rest.txt", ripple_columns(1e-9, (0, 0, 0, 0)))
     code, figures = post("ripple", tmp_path)
     assert code == 0
     expected_1g = max(abs(first[0] - first[1]), abs(first[3] - first[2])) * 1e3
@@ -387,6 +388,7 @@ def test_ripple_worst(tmp_path, order):
 def test_ripple_duty_either_side(tmp_path, duty):
     write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, (0, 0, 0, 0)))
     write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, (0, 0, 0, 0), duty=duty))
+    write_table(tmp_path / "ripple_rest.txt", ripple_columns(1e-9, (0, 0, 0, 0)))
     code, figures = post("ripple", tmp_path)
     assert code == 0
     assert figures["duty_error_2g7_pct"] == pytest.approx(abs(100 * centred_duty(duty) - 50), abs=2e-3)
@@ -400,6 +402,7 @@ def test_ripple_drift(tmp_path, order):
     tone = (30e-6, 0, 0, 30e-6)
     write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, tone, drifts=first))
     write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, tone, drifts=second))
+    write_table(tmp_path / "ripple_rest.txt", ripple_columns(1e-9, (0, 0, 0, 0)))
     code, figures = post("ripple", tmp_path)
     assert code == 0
     # the drift over the last two whole ripple periods, scaled to the two periods
@@ -409,6 +412,28 @@ def test_ripple_drift(tmp_path, order):
     assert figures["drift_1g_mv"] == pytest.approx(expected_1g, rel=1e-3)
     assert figures["drift_2g7_mv"] == pytest.approx(expected_2g7, rel=1e-3)
     assert figures["drift_mv"] == pytest.approx(max(expected_1g, expected_2g7), rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_rest_worst(tmp_path, order):
+    # the run with the lo at rest moves pair a by 0.3 mV, ten times the running records
+    rest = (0.2e-3, -0.1e-3, 0.05e-3, 0)[::order]
+    small = (30e-6, 0, 0, 0)
+    write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, small))
+    write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, small))
+    write_table(tmp_path / "ripple_rest.txt", ripple_columns(1e-9, rest))
+    code, figures = post("ripple", tmp_path)
+    assert code == 0
+    expected = max(abs(rest[0] - rest[1]), abs(rest[3] - rest[2])) * 1e3
+    assert figures["bias_shift_rest_mv"] == pytest.approx(expected, rel=2e-3)
+    assert figures["bias_shift_mv"] == pytest.approx(expected, rel=2e-3)
+    assert figures["bias_shift_1g_mv"] == pytest.approx(0.03, rel=2e-3)
+
+
+def test_ripple_missing_rest_file(tmp_path):
+    write_table(tmp_path / "ripple.txt", ripple_columns(1e-9, (50e-6, 0, 0, 0)))
+    write_table(tmp_path / "ripple_2g7.txt", ripple_columns(1 / 2.7e9, (50e-6, 0, 0, 0)))
+    assert_fails("ripple", tmp_path)
 
 
 def test_ripple_one_ripple_period(tmp_path):

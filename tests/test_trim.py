@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -30,82 +32,64 @@ def test_unknown_argument_fails_before_any_run():
 
 # settling
 
-def first_stage(gain, level, start=0.585, count=12, ratio=0.94):
-    """Period means of a self-biased input settling towards level, and its output's."""
-    inputs = level + (start - level) * ratio ** np.arange(count)
-    return inputs, level * (1 + gain) - gain * inputs
-
-
-@pytest.mark.parametrize("gain", [0.8, 1.5])
-def test_self_bias_level_where_no_current_flows_through_r_b(gain):
-    inputs, outputs = first_stage(gain, 0.5290)
-    assert trim.self_bias_level(inputs, outputs) == pytest.approx(0.5290, abs=1e-9)
-
-
-def test_self_bias_level_from_above():
-    inputs, outputs = first_stage(1.5, 0.5923, start=0.5980)
-    assert trim.self_bias_level(inputs, outputs) == pytest.approx(0.5923, abs=1e-9)
-
-
-def test_self_bias_level_of_a_settled_stage_stays():
-    inputs = np.full(12, 0.5924)
-    assert trim.self_bias_level(inputs, inputs) == pytest.approx(0.5924, abs=1e-12)
-
-
-def test_self_bias_level_refuses_short_or_garbled_records():
-    inputs, outputs = first_stage(1.5, 0.529)
-    with pytest.raises(trim.TrimError):
-        trim.self_bias_level(inputs[: 2 * trim.WINDOW - 1], outputs[: 2 * trim.WINDOW - 1])
-    with pytest.raises(trim.TrimError):
-        trim.self_bias_level(inputs, outputs[:-1])
-    outputs[4] = np.nan
-    with pytest.raises(trim.TrimError):
-        trim.self_bias_level(inputs, outputs)
-
-
 def settling_table(periods=12, feed_offset=2e-3):
-    """Every held node flat except the first stages, which settle, and a square ripple on each feed."""
+    """Every held node flat except the drive inputs, which settle, a square ripple on each feed and the lo on each gate."""
     time = np.linspace(0, periods * PERIOD, periods * 200 + 1)
     phase = (time / PERIOD) % 1
     table = {"time": time}
     for node in trim.HELD:
         table[f"v({node})"] = np.full_like(time, 0.4)
-    for node in trim.INPUTS:
-        table[f"v({node})"] = 0.5924 - 3e-3 * np.exp(-time / 16e-9)
-        table[f"v({trim.FIRST_OUTPUTS[node]})"] = 0.5924 * 2.5 - 1.5 * table[f"v({node})"]
+    square = np.where(phase < 0.5, 1.0, -1.0)
+    table["v(xdut.xdrive.inp)"] = 0.8076 + 3e-3 * np.exp(-time / 15e-9) + 0.2 * square
+    table["v(xdut.xdrive.inn)"] = 0.8076 - 3e-3 * np.exp(-time / 15e-9) - 0.2 * square
+    table["v(xdut.vcm)"] = np.full_like(time, 0.8081)
+    table["v(xdut.xdrive.ntf)"] = 0.4131 + 1e-3 * square
     for k, feed in enumerate(trim.FEEDS):
-        table[f"v({feed})"] = 0.28 + k * 1e-3 + feed_offset + 1e-3 * np.where(phase < 0.5, 1.0, -1.0)
-        table[f"v({trim.GATE_NODES[k]})"] = table[f"v({feed})"] - 0.3
+        table[f"v({feed})"] = 0.28 + k * 1e-3 + feed_offset + 1e-3 * square
+        table[f"v({trim.GATE_NODES[k]})"] = table[f"v({feed})"] + 1.5e-3 + 0.25 * square
     return table
 
 
-def test_settle_shifts_put_each_feed_mean_on_its_static_bias():
-    table = settling_table()
+def settling_static():
     static = {node: 0.41 for node in trim.HELD}
+    # at rest no current flows through R_b, so the inputs sit on vcm
+    for node in ("xdut.vcm", "xdut.xdrive.inp", "xdut.xdrive.inn"):
+        static[node] = 0.8076
+    static["xdut.nbias"] = 0.4126
+    static["xdut.xdrive.ntf"] = 0.4126
     for k in range(4):
         static[trim.BIAS[k]] = 0.28 + k * 1e-3
-    shifts = trim.settle_shifts(table, static)
+    return static
+
+
+def test_settle_shifts_put_each_feed_mean_on_its_static_bias():
+    static = settling_static()
+    shifts = trim.settle_shifts(settling_table(), static, levels=False)
     for k in range(4):
         assert shifts[trim.FEEDS[k]] == pytest.approx(-2e-3, abs=1e-9)
-        assert shifts[trim.GATE_NODES[k]] == shifts[trim.FEEDS[k]]
+        assert shifts[trim.GATE_NODES[k]] == pytest.approx(-3.5e-3, abs=1e-9)
     for node in trim.BIAS:
         assert shifts[node] == pytest.approx(static[node] - 0.4, abs=1e-12)
-    assert not set(trim.INPUTS) & set(shifts)
+    assert not set(trim.LEVELS) & set(shifts)
 
 
-def test_settle_shifts_move_the_inputs_to_where_they_head():
+def test_settle_shifts_put_the_inputs_on_vcm_and_the_references_on_their_static_levels():
     table = settling_table()
-    static = {node: 0.41 for node in trim.HELD}
-    settled = trim.settle_shifts(table, static, "settled")
-    tripped = trim.settle_shifts(table, static, "trip")
-    means = trim.period_means(table, f"v({trim.INPUTS[0]})")
-    assert means[-1] + settled[trim.INPUTS[0]] == pytest.approx(0.5924, abs=1e-6)
-    assert means[-1] + tripped[trim.INPUTS[0]] == pytest.approx(0.41, abs=1e-12)
+    shifts = trim.settle_shifts(table, settling_static())
+    for node, sign in (("xdut.xdrive.inp", 1), ("xdut.xdrive.inn", -1)):
+        mean = trim.period_means(table, f"v({node})")[-1]
+        assert mean - 0.8076 == pytest.approx(sign * 3e-3 * np.exp(-11.5e-9 / 15e-9), rel=0.02)
+        assert mean + shifts[node] == pytest.approx(0.8076, abs=1e-9)
+    assert shifts["xdut.vcm"] == pytest.approx(-0.5e-3, abs=1e-9)
+    assert shifts["xdut.xdrive.ntf"] == pytest.approx(-0.5e-3, abs=1e-9)
+    assert shifts["xdut.nbias"] == pytest.approx(12.6e-3, abs=1e-9)
 
 
-def test_settle_shifts_refuse_an_unknown_correction():
-    with pytest.raises(trim.TrimError):
-        trim.settle_shifts(settling_table(), {node: 0.4 for node in trim.HELD}, "aitken")
+def test_settle_shifts_refuse_a_record_without_a_level():
+    table = settling_table()
+    del table["v(xdut.vcm)"]
+    with pytest.raises(trim.TrimError, match="xdut.vcm"):
+        trim.settle_shifts(table, settling_static())
 
 
 def test_restart_shifts_follow_the_static_change_of_the_bias_chain_alone():
@@ -115,12 +99,72 @@ def test_restart_shifts_follow_the_static_change_of_the_bias_chain_alone():
     static["g1"] += 4e-3
     static[trim.FEEDS[0]] += 4e-3
     static["xload.a"] += 2e-3
+    static["xdut.vcm"] += 1e-3
     shifts = trim.restart_shifts(start_static, static)
     assert shifts["xdut.vb1"] == pytest.approx(4e-3)
     assert shifts["g1"] == pytest.approx(4e-3)
     assert shifts[trim.FEEDS[0]] == pytest.approx(4e-3)
-    assert "xload.a" not in shifts
+    assert "xload.a" not in shifts and "xdut.vcm" not in shifts
     assert shifts["xdut.vb2"] == 0
+
+
+def test_deck_holds_each_initial_node():
+    env = {"header": "header.spice", "netlist": "cells.spice"}
+    text = trim.deck(env, ["op"], {"g1": 0.281234567891, "xdut.vcm": 0.8})
+    assert ".ic v(g1)=0.281234567891" in text
+    assert ".ic v(xdut.vcm)=0.8" in text
+
+
+def failed_simulation(returncode, output):
+    def fake(*args, **kwargs):
+        return subprocess.CompletedProcess(args, returncode, output, "")
+    return fake
+
+
+@pytest.mark.parametrize("returncode, output", [(1, ""), (0, "doAnalyses: TRAN:  Timestep too small")])
+def test_a_failed_simulation_fails_the_trim(tmp_path, monkeypatch, returncode, output):
+    monkeypatch.setattr(trim.subprocess, "run", failed_simulation(returncode, output))
+    env = {"header": "header.spice", "netlist": "cells.spice", "folder": tmp_path, "vdd": 1.2}
+    with pytest.raises(trim.TrimError, match="failed"):
+        trim.run(env, "settle_0", ["op"], record=[])
+
+
+def test_a_run_that_lost_its_initial_state_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim.subprocess, "run", failed_simulation(0, "Transient op started"))
+    env = {"header": "header.spice", "netlist": "cells.spice", "folder": tmp_path, "vdd": 1.2}
+    with pytest.raises(trim.TrimError, match="initial state"):
+        trim.run(env, "settle_1", ["op"], initial={"g1": 0.28}, record=[])
+
+
+def test_a_run_reads_back_the_draw_each_time(tmp_path, monkeypatch):
+    draws = iter(["1e-3", "2e-3"])
+
+    def fake(*args, **kwargs):
+        (tmp_path / "reference.txt").write_text("v(g1) = 0.28\n")
+        (tmp_path / "draw.txt").write_text(f"xload_xm1_delvto = {next(draws)}\n")
+        return subprocess.CompletedProcess(args, 0, "", "")
+
+    monkeypatch.setattr(trim.subprocess, "run", fake)
+    env = {"header": "header.spice", "netlist": "cells.spice", "folder": tmp_path, "vdd": 1.2}
+    record = []
+    trim.run(env, "settle_0", ["op"], record=record)
+    trim.run(env, "settle_1", ["op"], record=record)
+    assert len(record) == 2
+    with pytest.raises(trim.TrimError, match="draw differs"):
+        trim.same_draw(record)
+
+
+def test_a_draw_left_by_an_earlier_run_is_not_read_again(tmp_path, monkeypatch):
+    (tmp_path / "draw.txt").write_text("xload_xm1_delvto = 1e-3\n")
+
+    def fake(*args, **kwargs):
+        (tmp_path / "reference.txt").write_text("v(g1) = 0.28\n")
+        return subprocess.CompletedProcess(args, 0, "", "")
+
+    monkeypatch.setattr(trim.subprocess, "run", fake)
+    env = {"header": "header.spice", "netlist": "cells.spice", "folder": tmp_path, "vdd": 1.2}
+    with pytest.raises(trim.TrimError, match="draw.txt was not written"):
+        trim.run(env, "apply_0", ["op"], record=[])
 
 
 # records
