@@ -64,45 +64,41 @@ in series that carries the 48 uA sink current, so the quad's folding sources sta
 over the whole trim. The rhigh part falls further than rsil with bcs passives, which keeps the
 trim range at ss with bcs passives at 85 C (doc/crossings.md).
 
-The rows of the trim and model benches below come from the whole `signoff run
-signoff/laiquad.toml` of `bash .ci/run` in a fresh clone of commit 4087070, read from its run
-folders before that run had ended. The other rows come from the whole run of commit 6fe627c
-(SIGNOFF OPEN, CI wall time 1096 s on 8 cores), whose circuits are the same. The trim array
-is extracted and the rest of the driver is schematic. Mismatch rows use eight fixed-seed
-samples.
+The last stage is a symmetric CML stage. Its inputs are AC-coupled from the buffer and biased
+from vcm, a level that the bias block holds against vss, so the stage switches on the zero
+crossing of the differential LO and rests balanced with the LO held. Its rppd loads and its tail
+share one vgs/R reference with the buffer's tails, with a third of the reference current taken
+from a filtered supply share, so R*I of every CML stage follows the loads' rppd and holds between
+0.62 and 0.69 V at rest over the corners before the last 15 % of tail current (scratch decks).
+The reference is a loop of its own with a leak start-up, held by the row tail_reference_startup.
 
-| Row | Limit | Worst | Where | Over corners or samples |
-|---|---|---|---|---|
-| Residual Voff after trim, typical, in operation | <= 1 mV | 0.155 mV | tt | 0.014 to 0.155 mV |
-| Residual Voff after trim, every sample and corner, in operation | <= 1 mV | 0.278 mV | ff_hot | 0.005 to 0.278 mV |
-| Voff before trim, in operation (reported) | none | 17.0 mV | ff_cold | 1.6 to 17.0 mV |
-| Trim range each way from code 54, least gate | >= 20 mV | 21.9 mV | ss_cold | 21.9 to 38.1 mV |
-| Largest trim step | <= 1.0 mV | 0.81 mV | ff_hot | 0.46 to 0.81 mV |
-| Smallest trim step (monotonic) | >= 0 | 0.26 mV | ss_cold | 0.26 to 0.45 mV |
-| Folding-source headroom over the codes (own row) | >= 50 mV | 58.2 mV | ss_hot | 58.2 to 231 mV |
-| Quad current change over the codes (own row) | <= 5 % | 3.4 % | ss_cold | 2.8 to 3.4 % |
-| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.73 V | ss_cold | 0.73 to 0.89 V |
-| Pair duty error at 2.7 GHz over mismatch (own row) | <= 1.5 % | 1.22 % | ss_cold sample 8 | 0.03 to 1.22 % |
-| Gate bias moved by 10 mV, 10 MHz VDD ripple | <= 0.1 mV | 5.67 mV | ss_cold | 0.203 to 5.67 mV, missed at every corner |
-| Duty error the skewed ripple run reaches (own row) | >= 1.5 % | 0.20 % | ff_hot | missed at ff_cold and ff_hot |
-| Drift of the ripple record (own row) | <= 0.1 mV | 0.26 mV | ss_hot | missed at ss_hot and ff_hot |
-| Power, LO at 2.7 GHz, typical | <= 7.2 mW | 5.54 mW | tt | |
-| Power, LO at 997 MHz, typical | <= 7.2 mW | 3.88 mW | tt | |
-| Power, LO at rest, typical | <= 7.2 mW | 4.37 mW | tt | |
-| Bias settling after VDD reaches 1.08 V | <= 2 us | 1.08 us | ss_cold | 0.65 to 1.08 us |
-| Bias core current after power-up | >= 1 uA | 13.8 uA | ss_hot | 13.8 to 31.0 uA |
-| Generator model (designed binary units) against transistors, 128 codes | <= 0.2 mV | 0.020 mV | ss_hot | 0.0003 to 0.020 mV |
-| IIP2 after trim over untrimmed (stretch, model) | >= 20 dB | 27.8 dB | ss_hot | 27.8 to 58.5 dB |
+The figures of the symmetric drive below come from `signoff sim signoff/laiquad.toml BENCH`
+runs on commit bb5566d (lo2g7 and ripple at tt and ss_cold, lo997 at ss_hot, powerup at
+ss_cold, nominal devices unless a sample is named), with the trim array extracted and the rest
+of the driver schematic. The whole CI run of commit d6e16a9 is named in the open items where it
+has ended.
 
-Supply rejection is not met, and it stands in signoff/pending as out of reach after three
-attempts. With the ripple bench's 2.7 GHz skew searched until the gates carry 1.5 % or more
-of pair duty error, the first-release drive moves a pair's bias 0.30 mV at tt and 5.67 mV at
-ss_cold for 10 mV of ripple, and 0.013 to 0.045 mV with the LO at 1 GHz. Drives that switch
-on the zero crossing of the differential LO met the row at tt and the ff corners in scratch
-runs, but at ss and 1.08 V their inverters turn supply ripple into duty again (design
-failures, "Differential converters that the slow corners could not carry"). The other open
-items stand in signoff/pending with their figures. doc/crossings.md holds the crossing runs
-(every row met) and doc/running.md the offset in operation on the trimmed codes.
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.478 V, 0.460 V | tt, ss_cold |
+| Stage R*I while running (printed) | none | 0.768 V | ss_cold |
+| Pair duty error at 2.7 GHz over mismatch | <= 1.5 % | 0.43 to 0.50 % | ss_cold samples 1 and 2 |
+| Power, LO at 2.7 GHz | <= 7.2 mW | 6.69 mW | tt |
+| Pair at the end of a 0.5 GHz half period | >= 0.25 V | 0.475 V | ss_hot |
+| Tail reference after power-up | >= 20 uA | 37.2 uA | ss_cold |
+| Gate bias moved by 10 mV, 10 MHz VDD ripple, LO at 1 GHz | <= 0.1 mV | 0.024 mV, 0.008 mV | tt, ss_cold |
+| The same, 2.7 GHz LO skewed by 1.8 % of a period | <= 0.1 mV | 0.144 mV, 0.152 mV | tt, ss_cold |
+| The same, LO at rest | <= 0.1 mV | 0.515 mV, 1.12 mV | tt, ss_cold |
+
+Supply rejection is not met. With the LO running the drive rejects the supply as planned, but
+with the LO held the buffer rests fully switched, the on device of its second pair sits in
+triode with its gate at vdd, and one buffer output follows the supply into the balanced drive
+(design review, "Review of the symmetric drive", S1). A buffer whose input is AC-coupled and
+biased from vcm rests balanced too, and a scratch deck with the buffer held balanced read 9 uV at
+ss_cold. The skewed 2.7 GHz record still drifts, and lo_swing misses 0.4 V at the ff_hot_low
+crossing (0.363 V, doc/crossings.md). These items and the records not yet made again on this
+drive (the long trim record, the 100-sample run, the transistor IIP2 run and the datasheet
+tables) stand in signoff/pending with their figures.
 
 The trim of a sample nulls each pair's offset in operation, with the LO running at 1 GHz,
 because that is the offset that sets the mixer's IIP2. It characterises the four generators

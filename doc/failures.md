@@ -416,3 +416,30 @@ With the inputs coupled through 150 fF, the pair's 40 µm gates took 0.6 of the 
 and the stage saw 0.35 V peak differential at ss_hot, too little to steer 3 mA fully, so the drive
 reached only 0.72 of its R*I. C_in is now 300 fF, and the stage sees 0.39 to 0.47 V over the
 corners. Scratch decks at the five corners.
+
+## Buffer that rests switched under supply ripple
+
+With the LO held, the symmetric drive rests balanced but the buffer before it does not. The on
+device of the buffer's second pair has its gate at vdd and its drain R*I lower, so it sits in
+triode and its output follows the supply, and the balanced drive passes that to the gates. The
+ripple bench's new run with the LO at rest read 0.515 mV at tt and 1.12 mV at ss_cold
+(`signoff sim ... ripple` on commit bb5566d), where the 1 GHz run read 0.024 and 0.008 mV. A
+cascode under the second tail (120u/0.3u, gate on the reference's ra) left 0.90 mV at ss_cold in a
+scratch deck, because the tail is not the path. The buffer must rest balanced, with its input
+AC-coupled and biased from vcm. That change was not made in this release.
+
+## Skew that the drive did not pass to the gates
+
+The ripple bench's fixed skew of 1.8 % of a period, chosen on the assumption that a CML chain
+passes the LO's duty unchanged, put only 0.64 % (tt) and 0.52 % (ss_cold) of pair duty error at
+the gates, because the LO trapezoid's slow edges and the stages' RC edges move the crossings
+back toward the middle. Scratch decks with 6 % read 1.50 to 1.98 % over the corners, and the
+bench now uses 7 %.
+
+## Trim records on the symmetric drive not yet settled
+
+Ported to the new drive, the trim read voff_before_mv 3.250, 3.305 and 3.184 mV and residual_mv
+0.142, 0.109 and 0.140 mV for tt sample 1 with settling runs of 4, 12, 12 and 8 periods, of 3, 6
+and 6, and of 3, 12, 12 and 12, so none of them had settled. In the last settling run vcm crept
+up 6 to 7 uV a period and inn stayed 0.5 to 0.6 mV above it. The bench keeps the 4, 12, 12, 8
+schedule, and the vcm and input correction is still to be mended.
