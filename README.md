@@ -75,8 +75,8 @@ The reference is a loop of its own with a leak start-up, held by the row tail_re
 The figures of the symmetric drive below come from `signoff sim signoff/laiquad.toml BENCH`
 runs on commit bb5566d (lo2g7 and ripple at tt and ss_cold, lo997 at ss_hot, powerup at
 ss_cold, nominal devices unless a sample is named), with the trim array extracted and the rest
-of the driver schematic. The whole CI run of commit d6e16a9 is named in the open items where it
-has ended.
+of the driver schematic. No whole CI run of this drive had ended when these figures were
+written.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
