@@ -19,8 +19,11 @@ vddm vddm 0 {vdd}
 * lo: trapezoid with edges of a fifth of the period, 50 ohm a leg
 * lo_run = 0 holds lo_p 0.3 V above lo_n; lo_skew delays the falling zero crossing of the differential lo, so its duty is 0.5 + lo_skew/lo_period
 * lo_skew moves lo_p's fall and lo_n's rise together, so the two edges stay aligned for any skew up to 0.3 lo_period
-vlop lo_p_src 0 pulse({lo_cm + 0.15 - 0.3*lo_run} {lo_cm + 0.15} 0 {lo_period/5} {lo_period/5} {0.3*lo_period + lo_skew} {lo_period})
-vlon lo_n_src 0 pulse({lo_cm - 0.15 + 0.3*lo_run} {lo_cm - 0.15} 0 {lo_period/5} {lo_period/5} {0.3*lo_period + lo_skew} {lo_period})
+* A running lo starts half way up its first edge, where both legs sit at lo_cm, so the operating point
+* that a transient starts from sees the lo at its running mean: the buffer's input capacitors then
+* hold their running charge and the whole path rests balanced.
+vlop lo_p_src 0 pulse({lo_cm + 0.15 - 0.3*lo_run} {lo_cm + 0.15} {-lo_period/10} {lo_period/5} {lo_period/5} {0.3*lo_period + lo_skew} {lo_period})
+vlon lo_n_src 0 pulse({lo_cm - 0.15 + 0.3*lo_run} {lo_cm - 0.15} {-lo_period/10} {lo_period/5} {lo_period/5} {0.3*lo_period + lo_skew} {lo_period})
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 

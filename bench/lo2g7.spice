@@ -12,12 +12,13 @@ vdd vdd 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-set buffer = ( mn mp tail1 tail2 )
+set inputs = ( lo_p lo_n )
+set buffer = ( gp gn mn mp tail1 tail2 )
 set buffer_outputs = ( outp outn )
 set drive = ( inp inn drvp drvn cs )
 set load = ( a b outp outn )
 save g1 g2 g3 g4 v(vdd) i(vdd) xdut.vb1 xdut.vb2 xdut.vb3 xdut.vb4
-save xdut.xbuf.mn xdut.xbuf.mp xdut.xbuf.tail1 xdut.xbuf.tail2 xdut.outp xdut.outn
+save lo_p lo_n xdut.xbuf.gp xdut.xbuf.gn xdut.xbuf.mn xdut.xbuf.mp xdut.xbuf.tail1 xdut.xbuf.tail2 xdut.outp xdut.outn
 save xdut.xdrive.inp xdut.xdrive.inn xdut.xdrive.drvp xdut.xdrive.drvn xdut.xdrive.cs xdut.vcm
 save xdut.xdrive.f1 xdut.xdrive.f2 xdut.xdrive.f3 xdut.xdrive.f4
 save xload.a xload.b xload.outp xload.outn
@@ -46,13 +47,18 @@ destroy
 op
 set dc = $curplot
 let input_level = v(xdut.vcm)
+foreach node $inputs
+  let value = v({$node})
+  alterparam ic_{$node} = $&value
+end
 foreach node $buffer
   let value = v(xdut.xbuf.{$node})
   alterparam ic_{$node} = $&value
 end
 
-* the lo source starts at its low level, so the buffer rests switched in the op; its outputs are
-* held at their running mean, which leaves the drive's input capacitors at their running charge
+* the lo source starts half way up its edge, at its running mean, and the buffer's input is
+* AC-coupled, so the whole path rests balanced in the op and every coupling capacitor holds its
+* running charge; the outputs are held at their common level
 let value = (v(xdut.outp) + v(xdut.outn))/2
 alterparam ic_outp = $&value
 alterparam ic_outn = $&value
@@ -78,6 +84,10 @@ let keep_from = preset_stop - period
 tran $&step $&preset_stop $&keep_from $&step
 linearize
 let last = length(time) - 1
+foreach node $inputs
+  let value = v({$node})[last]
+  alterparam ic_{$node} = $&value
+end
 foreach node $buffer
   let value = v(xdut.xbuf.{$node})[last]
   alterparam ic_{$node} = $&value
@@ -96,6 +106,13 @@ foreach side p n
   let input_mean = (mean(input)*(steps + 1) - (input[0] + input[steps])/2)/steps
   let value = input[last] + {$dc}.input_level - input_mean
   alterparam ic_in{$side} = $&value
+end
+* nor through the buffer's input resistors, so its gates settle to vcm too
+foreach side p n
+  let input = v(xdut.xbuf.g{$side})
+  let input_mean = (mean(input)*(steps + 1) - (input[0] + input[steps])/2)/steps
+  let value = input[last] + {$dc}.input_level - input_mean
+  alterparam ic_g{$side} = $&value
 end
 foreach node $load
   let value = v(xload.{$node})[last]

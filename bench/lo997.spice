@@ -7,8 +7,6 @@ lo997: laiquad with the mixer load, lo at 997 MHz and 0.5 GHz, then at rest
 .param lo_freq=997meg lo_run=1 lo_skew=0
 vdd vdd 0 {vdd}
 
-.include bench/running_start.spice
-
 .control
 save g1 g2 g3 g4 vdd i(vdd)
 set wr_singlescale

@@ -1,12 +1,16 @@
 * running state of the lo path at the start of an lo period
 * A deck that sets these parameters from a run can start its next run where that one ended.
 * The op that honours these lines fails at ss_cold when only part of the path is held, so every
-* node that stores charge in the lo path is held: the buffer, the drive, the gates, the feeds and
-* the load's outputs.
-.param ic_mn=0 ic_mp=0 ic_tail1=0 ic_tail2=0 ic_outp=0 ic_outn=0
+* node that stores charge in the lo path is held: the lo inputs, the buffer and its input gates,
+* the drive, the gates, the feeds and the load's outputs. The lo inputs are held because mid-edge
+* their 1 pF coupling capacitors draw some 4 mA through the source's 50 ohm, which an operating
+* point would otherwise turn into 0.2 V of wrong charge.
+.param ic_lo_p=0 ic_lo_n=0 ic_gp=0 ic_gn=0 ic_mn=0 ic_mp=0 ic_tail1=0 ic_tail2=0 ic_outp=0 ic_outn=0
 .param ic_inp=0 ic_inn=0 ic_drvp=0 ic_drvn=0 ic_cs=0
 .param ic_g1=0 ic_g2=0 ic_g3=0 ic_g4=0 ic_f1=0 ic_f2=0 ic_f3=0 ic_f4=0
 .param ic_load_a=0 ic_load_b=0 ic_load_outp=0 ic_load_outn=0
+.ic v(lo_p)={ic_lo_p} v(lo_n)={ic_lo_n}
+.ic v(xdut.xbuf.gp)={ic_gp} v(xdut.xbuf.gn)={ic_gn}
 .ic v(xdut.xbuf.mn)={ic_mn} v(xdut.xbuf.mp)={ic_mp}
 .ic v(xdut.xbuf.tail1)={ic_tail1} v(xdut.xbuf.tail2)={ic_tail2}
 .ic v(xdut.outp)={ic_outp} v(xdut.outn)={ic_outn}

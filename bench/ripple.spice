@@ -12,11 +12,12 @@ vdd vdd 0 sin({vdd} {ripple} 10meg)
 .control
 set wr_singlescale
 set wr_vecnames
-set buffer = ( mn mp tail1 tail2 )
+set inputs = ( lo_p lo_n )
+set buffer = ( gp gn mn mp tail1 tail2 )
 set drive = ( inp inn drvp drvn cs )
 set load = ( a b outp outn )
 save g1 g2 g3 g4 v(vdd) i(vdd) xdut.vb1 xdut.vb2 xdut.vb3 xdut.vb4
-save xdut.xbuf.mn xdut.xbuf.mp xdut.xbuf.tail1 xdut.xbuf.tail2 xdut.outp xdut.outn
+save lo_p lo_n xdut.xbuf.gp xdut.xbuf.gn xdut.xbuf.mn xdut.xbuf.mp xdut.xbuf.tail1 xdut.xbuf.tail2 xdut.outp xdut.outn
 save xdut.xdrive.inp xdut.xdrive.inn xdut.xdrive.drvp xdut.xdrive.drvn xdut.xdrive.cs xdut.vcm
 save xdut.xdrive.f1 xdut.xdrive.f2 xdut.xdrive.f3 xdut.xdrive.f4
 save xload.a xload.b xload.outp xload.outn
@@ -32,24 +33,32 @@ let lead = 10n
 
 * runs
 * 1: 1 GHz, preset from the dc state, then measured
-* 2: 2.7 GHz with the lo's falling crossing late by 7 % of a period, preset from the state
-*    run 1 ended in, then measured. The buffer and the drive's rc edges pass only a quarter to
-*    a third of the lo's duty error to the pair (6 % gave 1.50 % at ss_hot and 1.98 % at
-*    ff_hot), so 7 % puts at least the 1.5 % that duty_error allows over mismatch at the gates.
+* 2: 2.7 GHz with the lo's falling crossing late by 22 % of a period, preset from the state
+*    run 1 ended in, then measured. The buffer's input coupling takes the lo's mean out, and its
+*    pairs and the drive's rc edges move the crossings back toward the middle, so only about a
+*    tenth of the lo's duty error reaches the pair (16 % gave 1.41 % at ss_cold and 1.45 % at
+*    ss_hot), and 22 % puts at least the 1.5 % that duty_error allows over mismatch at the gates.
 * 3: lo at rest, measured from its own operating point
 let preset_length = vector(3)
 let preset_length[1] = 30n
 let preset_length[2] = 15n
-let skew_share = 0.07
+let preset_rounds = vector(3)
+let preset_rounds[1] = 2
+let preset_rounds[2] = 3
+let skew_share = 0.22
 
 * dc state
 * With no mean current through R_iso the feeds settle to the generator outputs, so their dc
-* levels are the feed levels with the lo running. The lo source starts at its low level, so the
-* buffer rests switched here; its outputs are held at their running mean, which leaves the
-* drive's input capacitors at their running charge.
+* levels are the feed levels with the lo running. The lo source starts half way up its edge, at
+* its running mean, and the buffer's input is AC-coupled, so the path rests balanced here and every
+* coupling capacitor holds its running charge.
 op
 set dc = $curplot
 let input_level = v(xdut.vcm)
+foreach node $inputs
+  let value = v({$node})
+  alterparam ic_{$node} = $&value
+end
 foreach node $buffer
   let value = v(xdut.xbuf.{$node})
   alterparam ic_{$node} = $&value
@@ -90,49 +99,68 @@ foreach stage 1 2
   alterparam lo_freq = $&frequency
   alterparam lo_skew = $&skew
 
-  * preset run, its state at the end with the feeds moved to the level they settle to
-  alterparam ripple = 0
-  reset
-  option reltol=1e-4
-  let preset = preset_length[$stage]
-  let preset_stop = period*floor(preset/period + 0.5)
-  let keep_from = preset_stop - period
-  tran $&step $&preset_stop $&keep_from $&max_step
-  linearize
-  let last = length(time) - 1
-  foreach node $buffer
-    let value = v(xdut.xbuf.{$node})[last]
-    alterparam ic_{$node} = $&value
+  * preset runs, each ending with the slow nodes moved to the level they settle to
+  * The skewed lo moves the drive inputs' and the feeds' means by some 15 and 4 mV, and a single
+  * correction leaves the gates kicked by about 3 mV, which R_iso C_dec takes 100 ns to remove. Each
+  * further short run and correction shrinks the kick, so the runs repeat them. At 1 GHz a single
+  * 30 ns preset left the fast corners drifting 0.12 to 0.34 mV over the record.
+  let round = 0
+  while round < preset_rounds[$stage]
+    alterparam ripple = 0
+    reset
+    option reltol=1e-4
+    let preset = preset_length[$stage]
+    let preset_stop = period*floor(preset/period + 0.5)
+    let keep_from = preset_stop - period
+    tran $&step $&preset_stop $&keep_from $&max_step
+    linearize
+    let last = length(time) - 1
+    foreach node $inputs
+      let value = v({$node})[last]
+      alterparam ic_{$node} = $&value
+    end
+    foreach node $buffer
+      let value = v(xdut.xbuf.{$node})[last]
+      alterparam ic_{$node} = $&value
+    end
+    let value = v(xdut.outp)[last]
+    alterparam ic_outp = $&value
+    let value = v(xdut.outn)[last]
+    alterparam ic_outn = $&value
+    foreach node $drive
+      let value = v(xdut.xdrive.{$node})[last]
+      alterparam ic_{$node} = $&value
+    end
+    * no mean current flows through R_b, so each input settles to vcm
+    foreach side p n
+      let input = v(xdut.xdrive.in{$side})
+      let input_mean = (mean(input)*(steps + 1) - (input[0] + input[steps])/2)/steps
+      let value = input[last] + {$dc}.input_level - input_mean
+      alterparam ic_in{$side} = $&value
+    end
+    * nor through the buffer's input resistors, so its gates settle to vcm too
+    foreach side p n
+      let input = v(xdut.xbuf.g{$side})
+      let input_mean = (mean(input)*(steps + 1) - (input[0] + input[steps])/2)/steps
+      let value = input[last] + {$dc}.input_level - input_mean
+      alterparam ic_g{$side} = $&value
+    end
+    foreach node $load
+      let value = v(xload.{$node})[last]
+      alterparam ic_load_{$node} = $&value
+    end
+    foreach k 1 2 3 4
+      let feed = v(xdut.xdrive.f{$k})
+      let feed_mean = (mean(feed)*(steps + 1) - (feed[0] + feed[steps])/2)/steps
+      let shift = {$dc}.level{$k} - feed_mean
+      let value = v(xdut.xdrive.f{$k})[last] + shift
+      alterparam ic_f{$k} = $&value
+      let value = v(g{$k})[last] + shift
+      alterparam ic_g{$k} = $&value
+    end
+    setplot const
+    let round = round + 1
   end
-  let value = v(xdut.outp)[last]
-  alterparam ic_outp = $&value
-  let value = v(xdut.outn)[last]
-  alterparam ic_outn = $&value
-  foreach node $drive
-    let value = v(xdut.xdrive.{$node})[last]
-    alterparam ic_{$node} = $&value
-  end
-  * no mean current flows through R_b, so each input settles to vcm
-  foreach side p n
-    let input = v(xdut.xdrive.in{$side})
-    let input_mean = (mean(input)*(steps + 1) - (input[0] + input[steps])/2)/steps
-    let value = input[last] + {$dc}.input_level - input_mean
-    alterparam ic_in{$side} = $&value
-  end
-  foreach node $load
-    let value = v(xload.{$node})[last]
-    alterparam ic_load_{$node} = $&value
-  end
-  foreach k 1 2 3 4
-    let feed = v(xdut.xdrive.f{$k})
-    let feed_mean = (mean(feed)*(steps + 1) - (feed[0] + feed[steps])/2)/steps
-    let shift = {$dc}.level{$k} - feed_mean
-    let value = v(xdut.xdrive.f{$k})[last] + shift
-    alterparam ic_f{$k} = $&value
-    let value = v(g{$k})[last] + shift
-    alterparam ic_g{$k} = $&value
-  end
-  setplot const
 
   * measured run from the preset state, with the ripple on
   * reltol 1e-4 leaves 30 to 60 uV rms of numerical noise on the lo-period averages, so the
@@ -165,6 +193,10 @@ alterparam lo_skew = 0
 alterparam ripple = 0
 reset
 op
+foreach node $inputs
+  let value = v({$node})
+  alterparam ic_{$node} = $&value
+end
 foreach node $buffer
   let value = v(xdut.xbuf.{$node})
   alterparam ic_{$node} = $&value

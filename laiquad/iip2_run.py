@@ -65,7 +65,6 @@ def deck(env, codes, sign):
         f".include {model_bench.ROOT / 'bench/mixer_load_rf.spice'}",
         f".param {code_parameters} lo_freq=1g lo_run=1 lo_skew=0",
         f".include {model_bench.ROOT / 'bench/harness.spice'}",
-        f".include {model_bench.ROOT / 'bench/running_start.spice'}",
         "vdd vdd 0 {vdd}",
         *legs,
         ".control",

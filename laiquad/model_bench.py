@@ -42,7 +42,7 @@ class ModelError(RuntimeError):
 
 # decks and runs
 
-def driver_deck(env, codes, control, lines=(), start="bench/running_start.spice"):
+def driver_deck(env, codes, control, lines=(), start=None):
     """The whole driver and its mixer load at the given codes, as every bench of the driver sees them."""
     code_parameters = " ".join(f"code{gate}={code}" for gate, code in enumerate(codes, start=1))
     return "\n".join([
@@ -53,7 +53,8 @@ def driver_deck(env, codes, control, lines=(), start="bench/running_start.spice"
         f".include {ROOT / 'bench/mixer_load.spice'}",
         f".param {code_parameters} lo_freq=1g lo_run=0 lo_skew=0 step=0",
         f".include {ROOT / 'bench/harness.spice'}",
-        f".include {ROOT / start}",
+        # a run from a held state gets the stepping limits of the trim's runs (trim.deck)
+        *([f".include {ROOT / start}", ".option itl1=400 itl2=400"] if start else []),
         f"vdd vdd 0 dc {{vdd}} ac 0 pulse({{vdd}} {{vdd + step}} {STEP_TIME:.6g} 20p 20p 1 2)",
         *lines,
         ".control",
@@ -78,7 +79,7 @@ def device_deck(env, lines, control):
     ])
 
 
-def simulate(env, name, text):
+def simulate(env, name, text, held=False):
     folder = env["folder"]
     (folder / f"{name}.sp").write_text(text)
     start = time.monotonic()
@@ -89,6 +90,10 @@ def simulate(env, name, text):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or FAILED.search(log):
         raise ModelError(f"ngspice run {name} failed, see {folder / (name + '.log')}")
+
+    # ngspice falls back to a transient operating point when stepping fails, and that one drops every .ic
+    if held and "Transient op started" in log:
+        raise ModelError(f"ngspice run {name} lost its initial state, see {folder / (name + '.log')}")
 
 
 def read_values(path):
@@ -420,7 +425,8 @@ SLOW = ["v(xdut.xdrive.ntf)", "v(xdut.vcm)"]
 RECORDED = trim.GATES + DRIVES + ["v(xload.a)", "v(xload.b)", "v(xload.outp)", "v(xload.outn)"] + INPUTS + SLOW
 
 
-STATE = {"mn": "xdut.xbuf.mn", "mp": "xdut.xbuf.mp", "tail1": "xdut.xbuf.tail1", "tail2": "xdut.xbuf.tail2",
+STATE = {"lo_p": "lo_p", "lo_n": "lo_n", "gp": "xdut.xbuf.gp", "gn": "xdut.xbuf.gn", "mn": "xdut.xbuf.mn", "mp": "xdut.xbuf.mp",
+         "tail1": "xdut.xbuf.tail1", "tail2": "xdut.xbuf.tail2",
          "outp": "xdut.outp", "outn": "xdut.outn", "inp": "xdut.xdrive.inp", "inn": "xdut.xdrive.inn",
          "drvp": "xdut.xdrive.drvp", "drvn": "xdut.xdrive.drvn", "cs": "xdut.xdrive.cs",
          "g1": "g1", "g2": "g2", "g3": "g3", "g4": "g4",
@@ -431,9 +437,9 @@ STATE = {"mn": "xdut.xbuf.mn", "mp": "xdut.xbuf.mp", "tail1": "xdut.xbuf.tail1",
 def step_control(steps=(("flat", 0.0), ("step", STEP))):
     """The LO at 1 GHz, without and then with a VDD step, both from the state a short preset run ends in.
 
-    The operating point holds the LO at rest, where the buffer rests fully switched. Its outputs start
-    at their mean instead, which leaves the drive's input capacitors at their running charge, so the
-    preset run only brings the LO path into its cycle (bench/lo_state.spice).
+    The operating point holds the LO at rest, where the AC-coupled buffer rests balanced, so its input
+    and output capacitors start at their running charge and the preset run only brings the LO path
+    into its cycle (bench/lo_state.spice).
     """
     control = ["set wr_singlescale", "set wr_vecnames", "op"]
     for parameter, node in STATE.items():
@@ -457,7 +463,8 @@ def supply(env):
     control += ["alter @vdd[acmag] = 1", f"ac {SUPPLY_SWEEP}",
                 f"wrdata supply_slow.txt {' '.join(f'real({n}) imag({n})' for n in SLOW)}", "alter @vdd[acmag] = 0"]
     simulate(env, "supply_ac", driver_deck(env, RIPPLE_CODES, control, INJECTIONS))
-    simulate(env, "supply_step", driver_deck(env, RIPPLE_CODES, step_control(), start="bench/lo_state.spice"))
+    simulate(env, "supply_step", driver_deck(env, RIPPLE_CODES, step_control(), start="bench/lo_state.spice"),
+             held=True)
 
     responses = read_ac(env, "supply")
     frequencies = responses["vdd"][0]
@@ -508,7 +515,8 @@ def read_transient(env, name):
 
 def running_record(env, codes=(model.UNTRIMMED,) * 4):
     """The LO at 1 GHz alone, for the mixer parameters."""
-    simulate(env, "running_record", driver_deck(env, list(codes), step_control((("flat", 0.0),)), start="bench/lo_state.spice"))
+    simulate(env, "running_record", driver_deck(env, list(codes), step_control((("flat", 0.0),)), start="bench/lo_state.spice"),
+             held=True)
     return read_transient(env, "tran_flat.txt")
 
 

@@ -27,7 +27,8 @@ NUMBER = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 # running state
 # every node that holds charge in the lo path, and the bias nodes behind each feed
-BUFFER = ["xdut.xbuf.mn", "xdut.xbuf.mp", "xdut.xbuf.tail1", "xdut.xbuf.tail2", "xdut.outp", "xdut.outn"]
+BUFFER = ["xdut.xbuf.gp", "xdut.xbuf.gn", "xdut.xbuf.mn", "xdut.xbuf.mp", "xdut.xbuf.tail1", "xdut.xbuf.tail2",
+          "xdut.outp", "xdut.outn"]
 INPUTS = ["xdut.xdrive.inp", "xdut.xdrive.inn"]
 INPUT_LEVEL = "xdut.vcm"
 DRIVE = INPUTS + ["xdut.xdrive.drvp", "xdut.xdrive.drvn", "xdut.xdrive.cs", "xdut.xdrive.ntf"]
@@ -37,8 +38,9 @@ REFERENCES = ["lo_p", "lo_n", "xdut.nbias", INPUT_LEVEL, "xdut.xbias.nsink", "xd
 FEEDS = [f"xdut.xdrive.f{k}" for k in range(1, 5)]
 GATE_NODES = ["g1", "g2", "g3", "g4"]
 BIAS = [f"xdut.vb{k}" for k in range(1, 5)] + [f"xdut.xbias.vm{k}" for k in range(1, 5)] + [f"xdut.vd{k}" for k in range(1, 5)]
-# slow nodes whose mean settles on its static level, the inputs' on vcm's because no mean current flows through R_b
-LEVELS = INPUTS + [INPUT_LEVEL, "xdut.xdrive.ntf", "xdut.nbias"]
+# slow nodes whose mean settles on its static level, the buffer's and the drive's inputs on vcm's because no
+# mean current flows through their bias resistors
+LEVELS = ["xdut.xbuf.gp", "xdut.xbuf.gn"] + INPUTS + [INPUT_LEVEL, "xdut.xdrive.ntf", "xdut.nbias"]
 HELD = REFERENCES + BUFFER + DRIVE + LOAD + FEEDS + GATE_NODES + BIAS
 PROBES = DRAINS + [f"v({node})" for node in HELD]
 
@@ -82,9 +84,10 @@ def deck(env, control, initial=None):
         ".param code1=54 code2=54 code3=54 code4=54 lo_freq=1g lo_run=0 lo_skew=0",
         f".include {ROOT / 'bench/harness.spice'}",
         "vdd vdd 0 {vdd}",
-        # with the switches' sources and drains held, gmin stepping at 100 iterations a step took up
-        # to 18,000 iterations at ff_hot, and 400 a step take about 1,500
-        ".option itl1=400",
+        # itl1 bounds the plain newton runs and itl2 every gmin and source step. With the default 50 a
+        # step, stepping gave up on some held states at ss_cold and ngspice fell back to a transient op
+        # that drops every .ic, so both are raised to 400.
+        ".option itl1=400 itl2=400",
     ]
     if initial:
         lines += [f".ic v({node})={value:.12g}" for node, value in initial.items()]
@@ -231,10 +234,11 @@ def stepped(codes):
 def lo_source(vdd):
     """The harness's own source set running, in place of its rest levels."""
     common = vdd - 0.15
-    timing = f"{PERIOD / 5:.6g} {PERIOD / 5:.6g} {0.3 * PERIOD:.6g} {PERIOD:.6g}"
+    # as in the harness, each leg starts half way up its first edge
+    timing = f"{-PERIOD / 10:.6g} {PERIOD / 5:.6g} {PERIOD / 5:.6g} {0.3 * PERIOD:.6g} {PERIOD:.6g}"
     return [
-        f"alter @vlop[pulse] = [ {common - 0.15:.6g} {common + 0.15:.6g} 0 {timing} ]",
-        f"alter @vlon[pulse] = [ {common + 0.15:.6g} {common - 0.15:.6g} 0 {timing} ]",
+        f"alter @vlop[pulse] = [ {common - 0.15:.6g} {common + 0.15:.6g} {timing} ]",
+        f"alter @vlon[pulse] = [ {common + 0.15:.6g} {common - 0.15:.6g} {timing} ]",
     ]
 
 

@@ -13,8 +13,8 @@ xrbn inn vcm vss rhigh w=0.5u l=15u ; as xrbp
 * drvp drives g1 and g4, which follow lo_p, so it is the drain of the device fed from outn
 xmp drvp inp cs vss sg13_lv_nmos w=40u l=0.13u ng=8 ; 35 uA/um at rest
 xmn drvn inn cs vss sg13_lv_nmos w=40u l=0.13u ng=8 ; matches xmp
-xrlp vdd drvp vss rppd w=4u l=3.6u ; about 255 ohm, R*I 0.76 V at tt
-xrln vdd drvn vss rppd w=4u l=3.6u ; matches xrlp
+xrlp vdd drvp vss rppd w=4u l=4.07u ; about 288 ohm, R*I 0.86 V at tt and 0.82 V at ss_hot, where the tail is 5 % down
+xrln vdd drvn vss rppd w=4u l=4.07u ; matches xrlp
 
 * tail
 * the tail gate is filtered so the lo at the common source does not reach the other tails on nbias

@@ -536,3 +536,30 @@ def test_mismatch_steps_carry_the_generator_gate():
     steps = model_bench.mismatch_steps([device], ["xdut.xbias.xls2"])
     assert {step["gate"] for step in steps if step["path"] == "xdut.xbias.xk3"} == {3}
     assert {step["gate"] for step in steps if step["path"] == "xdut.xbias.xls2"} == {2}
+
+
+# runs from a held state
+
+def ngspice_output(output):
+    def fake(*args, **kwargs):
+        return model_bench.subprocess.CompletedProcess(args, 0, output, "")
+    return fake
+
+
+def test_a_held_run_that_lost_its_initial_state_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench.subprocess, "run", ngspice_output("Note: Transient op started\n"))
+    with pytest.raises(model_bench.ModelError, match="initial state"):
+        model_bench.simulate({"folder": tmp_path}, "supply_step", "* deck\n", held=True)
+    model_bench.simulate({"folder": tmp_path}, "sweep", "* deck\n")
+
+
+def test_a_held_start_gets_the_stepping_limits_of_the_trim():
+    env = {"header": "header.spice", "netlist": "cells.spice"}
+    held = model_bench.driver_deck(env, [54] * 4, ["op"], start="bench/lo_state.spice")
+    plain = model_bench.driver_deck(env, [54] * 4, ["op"])
+    assert "lo_state.spice" in held and ".option itl1=400 itl2=400" in held
+    assert "lo_state.spice" not in plain and "itl2" not in plain
+
+
+def test_the_buffer_gates_are_part_of_the_held_state():
+    assert {"xdut.xbuf.gp", "xdut.xbuf.gn"} <= set(model_bench.STATE.values())

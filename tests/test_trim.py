@@ -33,13 +33,16 @@ def test_unknown_argument_fails_before_any_run():
 # settling
 
 def settling_table(periods=12, feed_offset=2e-3):
-    """Every held node flat except the drive inputs, which settle, a square ripple on each feed and the lo on each gate."""
+    """Every held node flat except the buffer's and the drive's inputs, which settle, a square ripple on each
+    feed and the lo on each gate."""
     time = np.linspace(0, periods * PERIOD, periods * 200 + 1)
     phase = (time / PERIOD) % 1
     table = {"time": time}
     for node in trim.HELD:
         table[f"v({node})"] = np.full_like(time, 0.4)
     square = np.where(phase < 0.5, 1.0, -1.0)
+    table["v(xdut.xbuf.gp)"] = 0.8076 + 1e-3 * np.exp(-time / 5e-9) + 0.14 * square
+    table["v(xdut.xbuf.gn)"] = 0.8076 - 1e-3 * np.exp(-time / 5e-9) - 0.14 * square
     table["v(xdut.xdrive.inp)"] = 0.8076 + 3e-3 * np.exp(-time / 15e-9) + 0.2 * square
     table["v(xdut.xdrive.inn)"] = 0.8076 - 3e-3 * np.exp(-time / 15e-9) - 0.2 * square
     table["v(xdut.vcm)"] = np.full_like(time, 0.8081)
@@ -52,8 +55,8 @@ def settling_table(periods=12, feed_offset=2e-3):
 
 def settling_static():
     static = {node: 0.41 for node in trim.HELD}
-    # at rest no current flows through R_b, so the inputs sit on vcm
-    for node in ("xdut.vcm", "xdut.xdrive.inp", "xdut.xdrive.inn"):
+    # at rest no current flows through the bias resistors, so the buffer's and the drive's inputs sit on vcm
+    for node in ("xdut.vcm", "xdut.xbuf.gp", "xdut.xbuf.gn", "xdut.xdrive.inp", "xdut.xdrive.inn"):
         static[node] = 0.8076
     static["xdut.nbias"] = 0.4126
     static["xdut.xdrive.ntf"] = 0.4126
@@ -76,9 +79,10 @@ def test_settle_shifts_put_each_feed_mean_on_its_static_bias():
 def test_settle_shifts_put_the_inputs_on_vcm_and_the_references_on_their_static_levels():
     table = settling_table()
     shifts = trim.settle_shifts(table, settling_static())
-    for node, sign in (("xdut.xdrive.inp", 1), ("xdut.xdrive.inn", -1)):
+    for node, sign, step, tau in (("xdut.xbuf.gp", 1, 1e-3, 5e-9), ("xdut.xbuf.gn", -1, 1e-3, 5e-9),
+                                  ("xdut.xdrive.inp", 1, 3e-3, 15e-9), ("xdut.xdrive.inn", -1, 3e-3, 15e-9)):
         mean = trim.period_means(table, f"v({node})")[-1]
-        assert mean - 0.8076 == pytest.approx(sign * 3e-3 * np.exp(-11.5e-9 / 15e-9), rel=0.02)
+        assert mean - 0.8076 == pytest.approx(sign * step * np.exp(-11.5e-9 / tau), rel=0.02)
         assert mean + shifts[node] == pytest.approx(0.8076, abs=1e-9)
     assert shifts["xdut.vcm"] == pytest.approx(-0.5e-3, abs=1e-9)
     assert shifts["xdut.xdrive.ntf"] == pytest.approx(-0.5e-3, abs=1e-9)
@@ -113,6 +117,25 @@ def test_deck_holds_each_initial_node():
     text = trim.deck(env, ["op"], {"g1": 0.281234567891, "xdut.vcm": 0.8})
     assert ".ic v(g1)=0.281234567891" in text
     assert ".ic v(xdut.vcm)=0.8" in text
+
+
+def test_deck_raises_the_iteration_limit_of_each_stepping_step():
+    text = trim.deck({"header": "header.spice", "netlist": "cells.spice"}, ["op"])
+    assert ".option itl1=400 itl2=400" in text
+
+
+def test_the_buffer_gates_are_held_and_settle_on_vcm():
+    for node in ("xdut.xbuf.gp", "xdut.xbuf.gn"):
+        assert node in trim.HELD and node in trim.LEVELS
+
+
+def test_lo_source_starts_each_leg_half_way_up_its_first_edge():
+    vdd = 1.2
+    for line in trim.lo_source(vdd):
+        low, high, delay, rise = (float(word) for word in line.split("[")[2].split()[:4])
+        assert delay == pytest.approx(-PERIOD / 10)
+        assert rise == pytest.approx(PERIOD / 5)
+        assert low + (high - low) * (0 - delay) / rise == pytest.approx(vdd - 0.15)
 
 
 def failed_simulation(returncode, output):

@@ -10,13 +10,14 @@ for fourth-generation mobile communications, Section 6.4.2). Every bias is refer
 VDD and filtered against it, because the driver shares its supply with baseband logic.
 
 ```
- lo_p ─►┌────────────┐ outp ┌──────────────────────────────┐ g1 ─► M1 ┐ pair A
- lo_n ─►│ lo_buffer  │─────►│ gate_drive                   │ g2 ─► M2 ┘
-        │ CML, rppd  │ outn │ C_in, CML pair at vcm, rppd  │ g3 ─► M3 ┐ pair B
-        └─────▲──────┘─────►│ loads, C_c per gate,         │ g4 ─► M4 ┘
-              │ nbias       │ R_iso, C_dec, R_feed         │◄─ nbias, vcm
-        ┌─────┴──────┐      └───▲──────▲──────▲──────▲─────┘
-        │ bias       │          vb1    vb2    vb3    vb4
+ lo_p ─►┌─────────────┐ outp ┌──────────────────────────────┐ g1 ─► M1 ┐ pair A
+ lo_n ─►│ lo_buffer   │─────►│ gate_drive                   │ g2 ─► M2 ┘
+        │ C_in at vcm,│ outn │ C_in, CML pair at vcm, rppd  │ g3 ─► M3 ┐ pair B
+        │ CML, rppd   │─────►│ loads, C_c per gate,         │ g4 ─► M4 ┘
+        └─────▲───────┘      │ R_iso, C_dec, R_feed         │◄─ nbias, vcm
+              │ nbias, vcm   └───▲──────▲──────▲──────▲─────┘
+        ┌─────┴──────┐           vb1    vb2    vb3    vb4
+        │ bias       │
         │ β-mult,    ├─isink─►┌──────────────────────────┐
         │ vgs/R, vcm │        │ trim_array (4 generators)│◄─ code1..code4, 7 bits each
         └────────────┘        └──────────────────────────┘
@@ -29,7 +30,7 @@ g1 and g4 follow LO+, g2 and g3 follow LO−. M1 and M3 drain to out+, M2 and M4
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, shared with baseband logic |
-| lo_p, lo_n | input | CML LO, 0.3 V peak differential, common mode VDD − 0.15 V, 0.5 to 2.7 GHz |
+| lo_p, lo_n | input | CML LO, 0.3 V peak differential, 0.5 to 2.7 GHz, AC-coupled inside through 1 pF (the benches drive it from 50 ohm at a common mode of VDD − 0.15 V) |
 | g1, g2, g3, g4 | output | switch gates, about 100 fF each, DC level vb_k with the LO riding on it |
 | code1_0 … code4_6 | input | static CMOS trim words, bit 0 the LSB, a higher code raises gate k's bias |
 
@@ -41,7 +42,7 @@ The untrimmed code is 54 on every gate, the middle of the trim span.
 |---|---|
 | spice/laiquad.spice | top level `laiquad` |
 | spice/laiquad_bias.spice | constant-gm PMOS beta multiplier, start-up, filtered generator sinks with their gate-bias level shift, the vgs/R tail reference of the CML stages, the drive's input level vcm |
-| spice/laiquad_lo_buffer.spice | CML buffer with rppd loads |
+| spice/laiquad_lo_buffer.spice | two-stage CML buffer with rppd loads, its input AC-coupled and biased from vcm |
 | spice/laiquad_gate_drive.spice | symmetric CML stage with AC-coupled inputs, coupling capacitors and gate feeds |
 | spice/laiquad_trim_array.spice | four trimmable gate-bias generators |
 | layout/trim_array.py | common-centroid layout of the four generators (gdstk with the kit's PCells), written to build/gds by `make layout` |

@@ -66,7 +66,7 @@ one common-centroid array (Figure 6).
 |---|---|
 | Supply (vdd) | 1.08 to 1.32 V |
 | Temperature | −20 to 85 °C |
-| LO level | 0.3 V peak differential (0.15 V a leg) from 50 Ω a leg, common mode VDD − 0.15 V |
+| LO level | 0.3 V peak differential (0.15 V a leg) from 50 Ω a leg, AC-coupled inside through 1 pF, so any common mode serves (VDD − 0.15 V in the benches) |
 | LO edges | rise and fall of one fifth of the period in the testbenches |
 | LO frequency | 0.5 to 2.7 GHz |
 | Load | PMOS switching quad of about 100 fF a gate (sg13_lv_pmos, 88 µm by 0.13 µm) with its folding sources and degenerated transconductor |

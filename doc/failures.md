@@ -425,8 +425,10 @@ triode and its output follows the supply, and the balanced drive passes that to 
 ripple bench's new run with the LO at rest read 0.515 mV at tt and 1.12 mV at ss_cold
 (`signoff sim ... ripple` on commit bb5566d), where the 1 GHz run read 0.024 and 0.008 mV. A
 cascode under the second tail (120u/0.3u, gate on the reference's ra) left 0.90 mV at ss_cold in a
-scratch deck, because the tail is not the path. The buffer must rest balanced, with its input
-AC-coupled and biased from vcm. That change was not made in this release.
+scratch deck, because the tail is not the path. The buffer's input is now AC-coupled through
+1 pF and biased from vcm through about 5 kohm, so it rests balanced with the LO held, and the rest
+run reads 0.018 mV at tt and 0.009 mV at ss_cold (`signoff sim ... ripple` on the work tree of
+this change, before the drive's loads were raised).
 
 ## Skew that the drive did not pass to the gates
 
@@ -443,3 +445,38 @@ Ported to the new drive, the trim read voff_before_mv 3.250, 3.305 and 3.184 mV 
 and 6, and of 3, 12, 12 and 12, so none of them had settled. In the last settling run vcm crept
 up 6 to 7 uV a period and inn stayed 0.5 to 0.6 mV above it. The bench keeps the 4, 12, 12, 8
 schedule, and the vcm and input correction is still to be mended.
+
+## Coupling capacitor charge lost in the held operating point
+
+With the buffer AC-coupled, the skewed 2.7 GHz record started 3 to 4 mV off its settled pair
+bias and took R_iso C_dec (about 100 ns) to return, so ripple_drift read 2.25 mV at tt and the
+tone read 0.42 mV. Half way up an LO edge the 1 pF input capacitors draw about 4 mA through the
+source's 50 ohm, so lo_p and lo_n lag the source by some 0.2 V. The held operating point that
+starts each run left lo_p and lo_n free, put them on the source and with it 0.2 V of wrong
+charge on the capacitors. bench/lo_state.spice now holds both LO inputs as well, and the 1 GHz
+record at ss_cold no longer moves in its first 20 ns.
+
+## One correction after a short skewed preset
+
+Even with every input held, one 15 ns preset and one correction of the slow nodes left the
+skewed 2.7 GHz record starting 3.5 mV off (-61.3 against -57.8 mV at tt). The skewed LO moves
+the drive inputs' means 15 mV off vcm during the preset, and moving them back in one step
+changes the drive's duty for the next few nanoseconds, which pushes the gates again. The
+ripple bench now repeats the 15 ns preset and its correction three times for the skewed run,
+and a scratch run of that schedule drifts about 35 uV over 60 ns at tt.
+
+## Skew taken out by the buffer's input coupling
+
+The buffer's input capacitors remove the mean of the skewed LO, which moves its crossings
+back toward the middle, so a 14 % skew gave only 1.77 % (tt) and 1.41 % (ss_cold) of pair duty
+error at the gates. The ripple bench now skews the LO by 16 %.
+
+## Trim runs that lost their held state at ss_cold
+
+On the AC-coupled buffer, three of eight trim samples at ss_cold (runs running_a, running_0
+and settle_2) and the model bench's held runs fell back to a transient operating point, which
+drops every .ic. Gmin and source stepping gave up at the default itl2 of 50 iterations a step.
+The trim deck and the held decks of the model bench now set itl1 and itl2 to 400, and all eight
+samples end with figures (residual 0.014 to 0.104 mV). The model bench now fails a held run that
+falls back, as the trim does.
+
