@@ -64,23 +64,23 @@ runs (draw_runs counts them).
 
 Every record starts from a running state at an LO period boundary, where the LO source restarts
 in phase. The state holds every node that stores charge in the LO path and behind the feeds: the
-buffer, the chains, the gates, the feeds, the load's nodes, the generator diodes and their level
-shifts, the CML tail reference and the sink filter. It is passed to the next run as `.ic` lines.
+LO inputs, the buffer with its input gates, the drive with its inputs and tail filter, the gates,
+the feeds, the load's nodes, the generator diodes and their level shifts, the CML tail reference,
+vcm and the sink filter. It is passed to the next run as `.ic` lines.
 A node left out is taken from the dc solution with the others held, which is wrong wherever
 current flows at the boundary, as the switches' sources and drains and the load's mirror gates
 showed. The beta multiplier's own nodes are left out, because the operating point stalls with
-them held, and the decks allow 400 iterations a gmin step (see the design failures).
+them held, and the decks allow 400 iterations a gmin or source step (see the design failures).
 
 | Slow node | Time constant at tt | Set to |
 |---|---|---|
-| first-stage inputs inp, inn (150 kΩ R_b with C_in) | about 16 ns, 33 ns at ss_cold | the static trip point after the first run, then the level where no mean current flows through R_b: the gap between the input's mean and the stage output's mean over the last period, over one plus the gain between them that the run shows |
+| buffer gates gp, gn (5 kΩ with 1 pF) and drive inputs inp, inn (50 kΩ R_b with 300 fF) | 5 ns and 15 ns | their mean over the last period on the static vcm, because no mean current flows through their bias resistors |
+| vcm, the drive's tail gate ntf and nbias | 65 ns, several hundred ns with the tail's gate capacitance, 21 ns | their mean over the last period on their static levels |
 | generator diodes vd_k and level shifts vm_k, vb_k | 30 ns and more | their static levels |
 | feeds f_k (R_iso C_dec, 60 ns, 91 ns at ss_cold with wcs parts) | about 94 ns with the bias node's own resistance | moved with their gates, so that the mean over the last period sits on the static vb_k, because no mean current flows through R_iso in the steady state |
 
 The state is settled in four runs at code 54 of 4, 12, 12 and 8 LO periods. The first starts from
-the dc state, and each later one from the state the one before ended in, moved as in the table. The
-last run moves no input, so the gates and feeds take up the step of the drive means that the last
-input move causes before they are set once more. Every later run at other codes starts from the
+the dc state, and each later one from the state the one before ended in, moved as in the table. Every later run at other codes starts from the
 settled state with the diode nodes, level shifts, feeds and gates moved by their static change
 between the codes. Each record is 3 LO periods of lead and 4 periods averaged, so a sample runs
 57 to 71 LO periods in all.
