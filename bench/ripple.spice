@@ -43,7 +43,7 @@ let preset_length = vector(3)
 let preset_length[1] = 30n
 let preset_length[2] = 15n
 let preset_rounds = vector(3)
-let preset_rounds[1] = 2
+let preset_rounds[1] = 1
 let preset_rounds[2] = 3
 let skew_share = 0.22
 
@@ -102,8 +102,8 @@ foreach stage 1 2
   * preset runs, each ending with the slow nodes moved to the level they settle to
   * The skewed lo moves the drive inputs' and the feeds' means by some 15 and 4 mV, and a single
   * correction leaves the gates kicked by about 3 mV, which R_iso C_dec takes 100 ns to remove. Each
-  * further short run and correction shrinks the kick, so the runs repeat them. At 1 GHz a single
-  * 30 ns preset left the fast corners drifting 0.12 to 0.34 mV over the record.
+  * further short run and correction shrinks the kick, so the skewed run repeats them. At 1 GHz a
+  * second round left the record drifting more, not less (0.11 against 0.06 mV at tt).
   let round = 0
   while round < preset_rounds[$stage]
     alterparam ripple = 0

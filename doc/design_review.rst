@@ -352,3 +352,38 @@ under the buffer's second tail, its gate on the reference's ra, still read 0.90 
 because at rest the second pair's on device has its gate at VDD and its drain 0.75 V lower, so
 it sits in triode and its drain follows the supply. The fix of S1 stays the balanced buffer, and
 S1 to S3 stand in ``signoff/pending``.
+
+Changes after the review
+------------------------
+
+S1 is fixed. The buffer's input is AC-coupled through 1 pF and its gates rest on vcm through
+about 5 kΩ, so every stage rests balanced with the LO held. The harness starts a running LO half
+way up its first edge, at its running mean, and the benches hold both LO inputs as well as every
+coupling node in their operating points. In ``signoff sim signoff/laiquad.toml ripple`` runs on
+the tree of commit 64b4b06 (nominal devices) the rest run reads 0.018 mV at tt, 0.009 mV at
+ss_cold and 0.031 mV at ss_hot, and the 1 GHz run 0.026, 0.006 and 0.034 mV.
+
+S3 is answered by loads of 288 Ω in place of 255 Ω. In scratch lo2g7 runs at ss_hot the stage's R·I
+rose from 0.738 to 0.825 V and lo_swing from 0.412 to 0.424 V, with no change of power. A tail
+13 % larger gave 0.436 V at ss_hot but 7.00 mW at tt, so it was not taken.
+
+S2 is open. The skewed 2.7 GHz run, with the LO skewed until the gates see at least 1.5 % of duty
+error, still reads 0.12 to 0.17 mV at tt and the slow corners (0.077 to 0.096 mV at the fast
+ones). Two scratch variants of that run at ss_cold, where it read 0.173 mV, gave little:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - ripple_bias, skewed run, ss_cold
+   * - as built
+     - 0.173 mV
+   * - supply share filtered by a 7.5 pF MOS capacitor in place of 2 pF
+     - 0.160 mV
+   * - vcm raised 53 mV (xr_cm 20 µm), the drive's common source 42 mV
+     - 0.164 mV
+   * - both
+     - 0.152 mV
+
+So neither the supply share nor the tail's saturation carries most of the skewed term. The
+remaining path was not identified.

@@ -67,39 +67,41 @@ trim range at ss with bcs passives at 85 C (doc/crossings.md).
 
 The last stage is a symmetric CML stage. Its inputs are AC-coupled from the buffer and biased
 from vcm, a level that the bias block holds against vss, so the stage switches on the zero
-crossing of the differential LO and rests balanced with the LO held. Its rppd loads and its tail
-share one vgs/R reference with the buffer's tails, with a third of the reference current taken
-from a filtered supply share, so R*I of every CML stage follows the loads' rppd and holds between
-0.62 and 0.69 V at rest over the corners before the last 15 % of tail current (scratch decks).
-The reference is a loop of its own with a leak start-up, held by the row tail_reference_startup.
+crossing of the differential LO. The buffer's own input is AC-coupled through 1 pF and biased
+from vcm too, so every stage rests balanced with the LO held or absent. The rppd loads and the
+tails share one vgs/R reference with a third of its current taken from a filtered supply share,
+so R*I of every CML stage follows the loads' rppd. The reference is a loop of its own with a
+leak start-up, held by the row tail_reference_startup.
 
-The figures of the symmetric drive below come from `signoff sim signoff/laiquad.toml BENCH`
-runs on commit bb5566d (lo2g7 and ripple at tt and ss_cold, lo997 at ss_hot, powerup at
-ss_cold, nominal devices unless a sample is named), with the trim array extracted and the rest
-of the driver schematic. No whole CI run of this drive had ended when these figures were
-written.
+The figures below come from `signoff sim signoff/laiquad.toml BENCH` runs on the tree of commit
+64b4b06, with the trim array extracted and the rest of the driver schematic, nominal devices
+unless samples are named. The whole CI run of the commit that carries this README is the
+sign-off record.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.478 V, 0.460 V | tt, ss_cold |
-| Stage R*I while running (printed) | none | 0.768 V | ss_cold |
-| Pair duty error at 2.7 GHz over mismatch | <= 1.5 % | 0.43 to 0.50 % | ss_cold samples 1 and 2 |
-| Power, LO at 2.7 GHz | <= 7.2 mW | 6.69 mW | tt |
-| Pair at the end of a 0.5 GHz half period | >= 0.25 V | 0.475 V | ss_hot |
-| Tail reference after power-up | >= 20 uA | 37.2 uA | ss_cold |
-| Gate bias moved by 10 mV, 10 MHz VDD ripple, LO at 1 GHz | <= 0.1 mV | 0.024 mV, 0.008 mV | tt, ss_cold |
-| The same, 2.7 GHz LO skewed by 1.8 % of a period | <= 0.1 mV | 0.144 mV, 0.152 mV | tt, ss_cold |
-| The same, LO at rest | <= 0.1 mV | 0.515 mV, 1.12 mV | tt, ss_cold |
+| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.424 to 0.529 V | every corner, least at ss_hot |
+| Stage R*I while running (printed) | none | 0.85 to 0.89 V | ss_cold, 8 samples |
+| Pair duty error at 2.7 GHz over mismatch | <= 1.5 % | 0.32 to 1.29 % | worst sample at each corner, 1.29 % at ss_cold |
+| Power, LO at 2.7 GHz | <= 7.2 mW | 6.58 mW | tt |
+| Power, LO at 997 MHz | <= 7.2 mW | 6.69 mW | tt |
+| Power, LO at rest | <= 7.2 mW | 6.43 mW | tt |
+| Pair at the end of a 0.5 GHz half period | >= 0.25 V | 0.504 V | ss_hot |
+| Tail reference after power-up | >= 20 uA | 37.3 uA | tt |
+| Residual offset in operation after trim | <= 1 mV | 0.009 to 0.160 mV | tt, ss_hot and ff_hot, 8 samples each |
+| Gate bias moved by 10 mV, 10 MHz VDD ripple, LO at 1 GHz | <= 0.1 mV | 0.006 to 0.076 mV | every corner |
+| The same, LO at rest | <= 0.1 mV | 0.009 to 0.033 mV | every corner |
+| The same, 2.7 GHz LO skewed 22 % of a period | <= 0.1 mV | 0.077 to 0.224 mV | every corner, 0.224 mV at ss_cold |
+| Duty error that the skewed run puts at the gates | >= 1.5 % | 1.70 to 3.34 % | every corner |
 
-Supply rejection is not met. With the LO running the drive rejects the supply as planned, but
-with the LO held the buffer rests fully switched, the on device of its second pair sits in
-triode with its gate at vdd, and one buffer output follows the supply into the balanced drive
-(design review, "Review of the symmetric drive", S1). A buffer whose input is AC-coupled and
-biased from vcm rests balanced too, and a scratch deck with the buffer held balanced read 9 uV at
-ss_cold. The skewed 2.7 GHz record still drifts, and lo_swing misses 0.4 V at the ff_hot_low
-crossing (0.363 V, doc/crossings.md). These items and the records not yet made again on this
-drive (the long trim record, the 100-sample run, the transistor IIP2 run and the datasheet
-tables) stand in signoff/pending with their figures.
+Supply rejection is met with the LO running at 1 GHz and with the LO at rest, but not in the
+skewed 2.7 GHz run at tt and the slow corners, and the 1 GHz record still drifts at the fast
+corners (ripple_drift). lo_swing misses 0.4 V at the ff_hot_low crossing (0.367 V,
+doc/crossings.md). These items, the drive tail's saturation (design review S2) and the records
+not yet made again on this drive (the 100-sample run, the transistor IIP2 run and the datasheet
+tables) stand in signoff/pending with their figures. `make running` was run on this drive
+(doc/running.md): at ss_cold the trim's four-period records and a record five R_iso C_dec long
+agree within 0.04 mV.
 
 The trim of a sample nulls each pair's offset in operation, with the LO running at 1 GHz,
 because that is the offset that sets the mixer's IIP2. It characterises the four generators

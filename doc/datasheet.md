@@ -1,8 +1,9 @@
 # Laiquad datasheet
 
 Laiquad is the LO gate driver for the PMOS switching quad of a double-balanced Gilbert-cell
-mixer on IHP SG13G2. It takes a differential CML LO of 0.5 to 2.7 GHz, squares it in one
-inverter chain per LO phase and AC-couples it onto the four switch gates. Each gate gets its
+mixer on IHP SG13G2. It takes a differential CML LO of 0.5 to 2.7 GHz, amplifies it in two
+CML stages and drives it from one symmetric CML stage onto the four switch gates through
+coupling capacitors. Each gate gets its
 own DC bias from a generator trimmed by a 7-bit code, so the offsets of both switching pairs
 can be cancelled together, which sets the mixer's IIP2 (total Voff cancellation, as in the
 doctoral thesis on multi-band multi-standard receiver front-ends for fourth-generation mobile
@@ -10,15 +11,16 @@ communications, Section 6.4.2). Every bias is referred to VDD and filtered again
 because the driver shares its supply with baseband logic.
 
 ```
- lo_p ─►┌────────────┐ outp ┌──────────────────────────────┐ g1 ─► M1 ┐ pair A
- lo_n ─►│ lo_buffer  │─────►│ gate_drive                   │ g2 ─► M2 ┘
-        │ CML, rppd  │ outn │ C_in, self-biased chain      │ g3 ─► M3 ┐ pair B
-        └─────▲──────┘─────►│ per phase, C_c per gate,     │ g4 ─► M4 ┘
-              │ nbias       │ R_iso, C_dec, R_feed         │
-        ┌─────┴──────┐      └───▲──────▲──────▲──────▲─────┘
-        │ bias       │          vb1    vb2    vb3    vb4
-        │ PMOS β-mult├─isink─►┌──────────────────────────┐
-        │ + start-up │        │ trim_array (4 generators)│◄─ code1..code4, 7 bits each
+ lo_p ─►┌─────────────┐ outp ┌──────────────────────────────┐ g1 ─► M1 ┐ pair A
+ lo_n ─►│ lo_buffer   │─────►│ gate_drive                   │ g2 ─► M2 ┘
+        │ C_in at vcm,│ outn │ C_in, CML pair at vcm, rppd  │ g3 ─► M3 ┐ pair B
+        │ CML, rppd   │─────►│ loads, C_c per gate,         │ g4 ─► M4 ┘
+        └─────▲───────┘      │ R_iso, C_dec, R_feed         │◄─ nbias, vcm
+              │ nbias, vcm   └───▲──────▲──────▲──────▲─────┘
+        ┌─────┴──────┐           vb1    vb2    vb3    vb4
+        │ bias       │
+        │ β-mult,    ├─isink─►┌──────────────────────────┐
+        │ vgs/R, vcm │        │ trim_array (4 generators)│◄─ code1..code4, 7 bits each
         └────────────┘        └──────────────────────────┘
 ```
 
@@ -28,15 +30,19 @@ the IF output carries i1 − i2 + i3 − i4.
 ## Circuit
 
 The bias block is a constant-gm PMOS beta multiplier with an rsil source resistor and a
-start-up branch that injects current only while the core is off. It feeds the CML tail
-reference (nbias) and four NMOS sinks of 48 uA, one for each generator, whose gates are
-filtered against VDD.
+start-up branch that injects current only while the core is off. It feeds four NMOS sinks of
+48 uA, one for each generator, whose gates are filtered against VDD. The tails of the CML
+stages take their current (nbias) from a separate vgs/R reference on an rppd resistor with a
+leak start-up, so R*I of every rppd-loaded stage follows the resistor corner, and a third of
+that current comes from a filtered share of VDD. A replica of one drive device on an rppd drop
+sets vcm, the input level of the CML pairs, which does not follow VDD.
 
-The LO buffer is two NMOS differential pairs in cascade (0.8 and 1.2 mA) with rppd loads
-and tails mirrored from nbias. The gate drive takes each buffer output through an input
-capacitor to a chain of three inverters whose first stage is biased at its own trip point
-through 150 kOhm of rhigh. The last inverter of each phase drives its two gates through 200 fF coupling
-capacitors (cap_cmim). Each gate is fed from its generator through R_iso (15 kOhm), a feed
+The LO buffer takes the LO through 1 pF capacitors onto gates biased from vcm through 5 kOhm,
+so it rests balanced with the LO held or absent. It is two NMOS differential pairs in cascade
+(0.8 and 1.2 mA) with rppd loads. The gate drive takes each buffer output through a 300 fF
+input capacitor to one NMOS differential pair biased from vcm through 50 kOhm of rhigh, with
+288 Ohm rppd loads and a 3 mA tail behind a 33 kOhm filter. Each drive output drives its two
+gates through 300 fF coupling capacitors (cap_cmim). Each gate is fed from its generator through R_iso (15 kOhm), a feed
 node decoupled to VDD by C_dec (4 pF) and R_feed (4 kOhm), so the LO kickback and the feed
 current return through C_dec rather than through the generator.
 
@@ -75,8 +81,8 @@ one common-centroid array (Figure 6).
 
 The code pins are static. A new code reaches its gate through R_iso and C_dec, with a time
 constant of about 60 ns at tt and 90 ns at ss_cold, so codes should change only while the
-mixer's output is not in use. With the LO at rest (lo_p held above lo_n) the chains rest at
-their trip points and draw class-A current, which the power-at-rest row bounds at tt.
+mixer's output is not in use. With the LO at rest every CML stage rests balanced and draws
+its full tail current, which the power-at-rest row bounds at tt.
 
 ## Trimming
 
@@ -168,12 +174,21 @@ The tables below are generated by `make datasheet RUN="build/runs" COMMIT=2e1bb1
 
 <!-- generated results: end -->
 
-The specification bounds power at tt alone. Run at every corner (lo2g7 and powerup,
-`signoff sim` with `--samples 0` on commit 2e1bb17), the driver draws 7.85 to 8.34 mW at the
-ff corners with the LO at 2.7 GHz and 8.99 to 9.41 mW there with the LO at rest, against
-3.49 to 3.63 mW and 2.06 to 2.17 mW at the ss corners.
+The specification bounds power at tt alone. With the symmetric CML drive and the LO at 2.7 GHz
+(lo2g7, `signoff sim` with nominal devices on the tree of commit 64b4b06) the driver draws:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Power, LO at 2.7 GHz | 6.58 mW | 5.33 mW | 5.05 mW | 8.53 mW | 7.85 mW |
+
+The power with the LO at rest was not run at every corner on this drive.
+The generated tables above are from the first-release drive and have not been made again on
+this drive.
 
 ## Figures
+
+Figures 2 to 5 were made on the first-release drive, with its inverter chains, and have not been
+made again on the symmetric CML drive.
 
 ![Trim law](trim_law.png)
 

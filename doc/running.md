@@ -49,23 +49,23 @@ runs (draw_runs counts them).
 
 Every record starts from a running state at an LO period boundary, where the LO source restarts
 in phase. The state holds every node that stores charge in the LO path and behind the feeds: the
-buffer, the chains, the gates, the feeds, the load's nodes, the generator diodes and their level
-shifts, the CML tail reference and the sink filter. It is passed to the next run as `.ic` lines.
+LO inputs, the buffer with its input gates, the drive with its inputs and tail filter, the gates,
+the feeds, the load's nodes, the generator diodes and their level shifts, the CML tail reference,
+vcm and the sink filter. It is passed to the next run as `.ic` lines.
 A node left out is taken from the dc solution with the others held, which is wrong wherever
 current flows at the boundary, as the switches' sources and drains and the load's mirror gates
 showed. The beta multiplier's own nodes are left out, because the operating point stalls with
-them held, and the decks allow 400 iterations a gmin step (see the design failures).
+them held, and the decks allow 400 iterations a gmin or source step (see the design failures).
 
 | Slow node | Time constant at tt | Set to |
 |---|---|---|
-| first-stage inputs inp, inn (150 kΩ R_b with C_in) | about 16 ns, 33 ns at ss_cold | the static trip point after the first run, then the level where no mean current flows through R_b: the gap between the input's mean and the stage output's mean over the last period, over one plus the gain between them that the run shows |
+| buffer gates gp, gn (5 kΩ with 1 pF) and drive inputs inp, inn (50 kΩ R_b with 300 fF) | 5 ns and 15 ns | their mean over the last period on the static vcm, because no mean current flows through their bias resistors |
+| vcm, the drive's tail gate ntf and nbias | 65 ns, several hundred ns with the tail's gate capacitance, 21 ns | their mean over the last period on their static levels |
 | generator diodes vd_k and level shifts vm_k, vb_k | 30 ns and more | their static levels |
 | feeds f_k (R_iso C_dec, 60 ns, 91 ns at ss_cold with wcs parts) | about 94 ns with the bias node's own resistance | moved with their gates, so that the mean over the last period sits on the static vb_k, because no mean current flows through R_iso in the steady state |
 
 The state is settled in four runs at code 54 of 4, 12, 12 and 8 LO periods. The first starts from
-the dc state, and each later one from the state the one before ended in, moved as in the table. The
-last run moves no input, so the gates and feeds take up the step of the drive means that the last
-input move causes before they are set once more. Every later run at other codes starts from the
+the dc state, and each later one from the state the one before ended in, moved as in the table. Every later run at other codes starts from the
 settled state with the diode nodes, level shifts, feeds and gates moved by their static change
 between the codes. Each record is 3 LO periods of lead and 4 periods averaged, so a sample runs
 57 to 71 LO periods in all.
@@ -88,17 +88,17 @@ slowest. `make running` runs `signoff sim bench/running.toml trim_long -j 2` on 
 samples: the trim as in CI, then its trimmed codes once more from the same settled state for 455 LO
 periods, of which the last 4 are averaged (residual_long_mv). CI does not run it.
 
-The results below were written by `make running` on commit b046018.
+The results below were written by `make running` on commit bed227c.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual offset in operation after trim, LO at 1 GHz, worst pair, record of 4 LO periods (transistors) | at most 1 | 0.11673 | mV | ss_cold sample 2 | 0.10892 | 0.11673 | met on the schematic |
-| The same codes recorded at the end of 455 LO periods, five R_iso C_dec (transistors) | at most 1 | 0.11844 | mV | ss_cold sample 1 | 0.1149 | 0.11844 | met on the schematic |
+| Residual offset in operation after trim, LO at 1 GHz, worst pair, record of 4 LO periods (transistors) | at most 1 | 0.027548 | mV | ss_cold sample 1 | 0.0066417 | 0.027548 | met on the schematic |
+| The same codes recorded at the end of 455 LO periods, five R_iso C_dec (transistors) | at most 1 | 0.024407 | mV | ss_cold sample 2 | 0.012279 | 0.024407 | met on the schematic |
 
 ```
-trim_long ss_cold mismatch: draw_runs=15..17(sigma 1.41), code1=61, code2=56..58(sigma 1.41), code3=45..66(sigma 14.8), code4=43..54(sigma 7.78), voff_before_a_mv=-1.5592..-0.88723(sigma 0.475), voff_before_b_mv=-8.2183..3.3726(sigma 8.2), voff_before_mv=3.3726..8.2183(sigma 3.43), residual_a_mv=0.10892..0.11673(sigma 0.00552), residual_b_mv=0.086164..0.10053(sigma 0.0102), residual_mv=0.10892..0.11673(sigma 0.00552), voff_before_static_a_mv=-4.9855..-2.2224(sigma 1.95), voff_before_static_b_mv=-1.0053..2.9121(sigma 2.77), voff_before_static_mv=2.9121..4.9855(sigma 1.47), residual_static_a_mv=-3.996..-0.55986(sigma 2.43), residual_static_b_mv=-0.37598..7.2577(sigma 5.4), residual_static_mv=0.55986..7.2577(sigma 4.74), residual_long_a_mv=0.1149..0.11844(sigma 0.0025), residual_long_b_mv=0.033947..0.085966(sigma 0.0368), residual_long_mv=0.1149..0.11844(sigma 0.0025), sensitivity_aa_ma_per_v=-1.3413..-1.318(sigma 0.0165), sensitivity_ab_ma_per_v=0.35874..0.36785(sigma 0.00644), sensitivity_ba_ma_per_v=0.37237..0.37785(sigma 0.00387), sensitivity_bb_ma_per_v=-1.3203..-1.3082(sigma 0.00856), record_drift_mv=0.018838..0.025303(sigma 0.00457), model_gate_error_mv=0.0014638..0.0031126(sigma 0.00117)
-row residual_voff, met on the schematic: 0.11673 mV (at most 1) at ss_cold sample 2; 2 values from 0.10892 to 0.11673
-row residual_long, met on the schematic: 0.11844 mV (at most 1) at ss_cold sample 1; 2 values from 0.1149 to 0.11844
+trim_long ss_cold mismatch: draw_runs=16, code1=44..48(sigma 2.83), code2=54..69(sigma 10.6), code3=47..62(sigma 10.6), code4=51..56(sigma 3.54), voff_before_a_mv=2.1291..8.695(sigma 4.64), voff_before_b_mv=-1.889..1.4755(sigma 2.38), voff_before_mv=2.1291..8.695(sigma 4.64), residual_a_mv=-0.018286..-0.0005683(sigma 0.0125), residual_b_mv=-0.0066417..0.027548(sigma 0.0242), residual_mv=0.0066417..0.027548(sigma 0.0148), voff_before_static_a_mv=1.7351..6.0057(sigma 3.02), voff_before_static_b_mv=-1.6339..1.1371(sigma 1.96), voff_before_static_mv=1.7351..6.0057(sigma 3.02), residual_static_a_mv=-2.7787..-0.41532(sigma 1.67), residual_static_b_mv=-0.33009..0.41624(sigma 0.528), residual_static_mv=0.41532..2.7787(sigma 1.67), residual_long_a_mv=-0.0019284..0.010898(sigma 0.00907), residual_long_b_mv=-0.024407..-0.012279(sigma 0.00858), residual_long_mv=0.012279..0.024407(sigma 0.00858), sensitivity_aa_ma_per_v=-1.4443..-1.4386(sigma 0.00403), sensitivity_ab_ma_per_v=0.37894..0.3873(sigma 0.00591), sensitivity_ba_ma_per_v=0.39105..0.4218(sigma 0.0217), sensitivity_bb_ma_per_v=-1.4206..-1.3896(sigma 0.0219), record_drift_mv=0.025392..0.027439(sigma 0.00145), model_gate_error_mv=0.00059767..0.0016428(sigma 0.000739)
+row residual_voff, met on the schematic: 0.027548 mV (at most 1) at ss_cold sample 1; 2 values from 0.0066417 to 0.027548
+row residual_long, met on the schematic: 0.024407 mV (at most 1) at ss_cold sample 2; 2 values from 0.012279 to 0.024407
 Not a sign-off. Schematic of laiquad_bias, laiquad_lo_buffer, laiquad_gate_drive; runs in build/running/trim_long/spec
 exit status 0
 ```
