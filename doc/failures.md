@@ -446,6 +446,12 @@ and 6, and of 3, 12, 12 and 12, so none of them had settled. In the last settlin
 up 6 to 7 uV a period and inn stayed 0.5 to 0.6 mV above it. The bench keeps the 4, 12, 12, 8
 schedule, and the vcm and input correction is still to be mended.
 
+On the AC-coupled buffer the same check agrees within 2 uV for tt sample 1 between the 4, 12, 12,
+8 schedule and one of 4, 24, 24, 24, 16 periods (residual 0.066 against 0.068 mV), and vcm now
+creeps 0.5 uV a period. tt sample 2 still moves 14 uV (0.111 against 0.125 mV) and changes its
+codes, because its cross sensitivity moves 5 % on an 8 nA difference of one record against its
+12 mV pair-a offset.
+
 ## Coupling capacitor charge lost in the held operating point
 
 With the buffer AC-coupled, the skewed 2.7 GHz record started 3 to 4 mV off its settled pair
