@@ -180,8 +180,10 @@ The specification bounds power at tt alone. With the symmetric CML drive and the
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | Power, LO at 2.7 GHz | 6.58 mW | 5.33 mW | 5.05 mW | 8.53 mW | 7.85 mW |
+| Power, LO at rest | 6.43 mW | 5.16 mW | 4.94 mW | 8.34 mW | 7.56 mW |
 
-The power with the LO at rest was not run at every corner on this drive.
+The power at rest comes from powerup runs (`signoff sim`, nominal devices) on the tree of
+commit 4c130f9.
 The generated tables above are from the first-release drive and have not been made again on
 this drive.
 
