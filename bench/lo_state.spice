@@ -5,6 +5,9 @@
 * the drive, the gates, the feeds and the load's outputs. The lo inputs are held because mid-edge
 * their 1 pF coupling capacitors draw some 4 mA through the source's 50 ohm, which an operating
 * point would otherwise turn into 0.2 V of wrong charge.
+* With the default 50 iterations a gmin or source step, the held operating point gave up at
+* ss_cold on some samples, and ngspice then falls back to a transient op that drops every .ic.
+.option itl1=400 itl2=400
 .param ic_lo_p=0 ic_lo_n=0 ic_gp=0 ic_gn=0 ic_mn=0 ic_mp=0 ic_tail1=0 ic_tail2=0 ic_outp=0 ic_outn=0
 .param ic_inp=0 ic_inn=0 ic_drvp=0 ic_drvn=0 ic_cs=0
 .param ic_g1=0 ic_g2=0 ic_g3=0 ic_g4=0 ic_f1=0 ic_f2=0 ic_f3=0 ic_f4=0

@@ -74,15 +74,16 @@ so R*I of every CML stage follows the loads' rppd. The reference is a loop of it
 leak start-up, held by the row tail_reference_startup.
 
 The figures below come from `signoff sim signoff/laiquad.toml BENCH` runs on the tree of commit
-64b4b06, with the trim array extracted and the rest of the driver schematic, nominal devices
-unless samples are named. The whole CI run of the commit that carries this README is the
+64b4b06 (the duty error at ss_cold on the later tree whose held operating points step with itl2
+400), with the trim array extracted and the rest of the driver schematic, nominal devices unless
+samples are named. The whole CI run of the commit that carries this README is the
 sign-off record.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.424 to 0.529 V | every corner, least at ss_hot |
 | Stage R*I while running (printed) | none | 0.85 to 0.89 V | ss_cold, 8 samples |
-| Pair duty error at 2.7 GHz over mismatch | <= 1.5 % | 0.32 to 1.29 % | worst sample at each corner, 1.29 % at ss_cold |
+| Pair duty error at 2.7 GHz over mismatch | <= 1.5 % | 0.32 to 0.40 % | worst of 8 samples at each corner |
 | Power, LO at 2.7 GHz | <= 7.2 mW | 6.58 mW | tt |
 | Power, LO at 997 MHz | <= 7.2 mW | 6.69 mW | tt |
 | Power, LO at rest | <= 7.2 mW | 6.43 mW | tt |

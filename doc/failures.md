@@ -486,3 +486,12 @@ The trim deck and the held decks of the model bench now set itl1 and itl2 to 400
 samples end with figures (residual 0.014 to 0.104 mV). The model bench now fails a held run that
 falls back, as the trim does.
 
+## lo2g7 records that lost their held state at ss_cold
+
+The clean-clone CI of commit 167fba4 passed, but signoff noted that lo2g7 had converged an
+operating point only by ngspice's transient fallback. At ss_cold the held operating point of the
+record run gave up its gmin and source stepping nominally and on samples 3, 4, 7 and 8, so those
+records started from an unheld state, and sample 3 read 1.29 % of duty error. bench/lo_state.spice
+now sets itl1 and itl2 to 400 for every deck that includes it, as the trim does. The same eight
+samples then converge with their held state and read 0.09 to 0.40 %.
+
