@@ -74,7 +74,7 @@ so R*I of every CML stage follows the loads' rppd. The reference is a loop of it
 leak start-up, held by the row tail_reference_startup.
 
 The figures below come from `signoff sim signoff/laiquad.toml BENCH` runs on the tree of commit
-64b4b06 (the duty error at ss_cold on the later tree whose held operating points step with itl2
+64b4b06 (the duty error at ss_cold on the tree of commit a112889, whose held operating points step with itl2
 400), with the trim array extracted and the rest of the driver schematic, nominal devices unless
 samples are named. The whole CI run of the commit that carries this README is the
 sign-off record.
