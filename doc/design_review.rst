@@ -360,16 +360,17 @@ S1 is fixed. The buffer's input is AC-coupled through 1 pF and its gates rest on
 about 5 kΩ, so every stage rests balanced with the LO held. The harness starts a running LO half
 way up its first edge, at its running mean, and the benches hold both LO inputs as well as every
 coupling node in their operating points. In ``signoff sim signoff/laiquad.toml ripple`` runs on
-the tree of commit 64b4b06 (nominal devices) the rest run reads 0.018 mV at tt, 0.009 mV at
+the tree of commit 64b4b06 (nominal devices, transistors with the trim array extracted) the rest run reads 0.018 mV at tt, 0.009 mV at
 ss_cold and 0.031 mV at ss_hot, and the 1 GHz run 0.026, 0.006 and 0.034 mV.
 
 S3 is answered by loads of 288 Ω in place of 255 Ω. In scratch lo2g7 runs at ss_hot the stage's R·I
 rose from 0.738 to 0.825 V and lo_swing from 0.412 to 0.424 V, with no change of power. A tail
 13 % larger gave 0.436 V at ss_hot but 7.00 mW at tt, so it was not taken.
 
-S2 is open. The skewed 2.7 GHz run, with the LO skewed until the gates see at least 1.5 % of duty
-error, still reads 0.12 to 0.17 mV at tt and the slow corners (0.077 to 0.096 mV at the fast
-ones). Two scratch variants of that run at ss_cold, where it read 0.173 mV, gave little:
+S2 is open. The skewed 2.7 GHz run, with the LO skewed 22 % so that the gates see 1.70 to 3.34 %
+of duty error, reads 0.141 to 0.224 mV at tt and the slow corners and 0.077 to 0.118 mV at the
+fast ones (the clean-clone CI run of commit b2fefc6). Two scratch variants of that run at
+ss_cold with the earlier 16 % skew, where it read 0.173 mV, gave little:
 
 .. list-table::
    :header-rows: 1

@@ -53,8 +53,7 @@ def driver_deck(env, codes, control, lines=(), start=None):
         f".include {ROOT / 'bench/mixer_load.spice'}",
         f".param {code_parameters} lo_freq=1g lo_run=0 lo_skew=0 step=0",
         f".include {ROOT / 'bench/harness.spice'}",
-        # a run from a held state gets the stepping limits of the trim's runs (trim.deck)
-        *([f".include {ROOT / start}", ".option itl1=400 itl2=400"] if start else []),
+        *([f".include {ROOT / start}"] if start else []),
         f"vdd vdd 0 dc {{vdd}} ac 0 pulse({{vdd}} {{vdd + step}} {STEP_TIME:.6g} 20p 20p 1 2)",
         *lines,
         ".control",
@@ -91,8 +90,7 @@ def simulate(env, name, text, held=False):
     if result.returncode != 0 or FAILED.search(log):
         raise ModelError(f"ngspice run {name} failed, see {folder / (name + '.log')}")
 
-    # ngspice falls back to a transient operating point when stepping fails, and that one drops every .ic
-    if held and "Transient op started" in log:
+    if held and trim.lost_initial_state(log):
         raise ModelError(f"ngspice run {name} lost its initial state, see {folder / (name + '.log')}")
 
 

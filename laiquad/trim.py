@@ -138,6 +138,11 @@ def read_values(path):
     return values
 
 
+def lost_initial_state(log):
+    """ngspice falls back to a transient operating point when stepping fails, and that one drops every .ic."""
+    return "Transient op started" in log
+
+
 def run(env, name, control, prelude=(), initial=None, record=None):
     folder = env["folder"]
     # a run that dies before its readback must not leave the one before to be read as its own
@@ -150,8 +155,7 @@ def run(env, name, control, prelude=(), initial=None, record=None):
     if failed:
         raise TrimError(f"ngspice run {name} failed, see {folder / (name + '.log')}")
 
-    # ngspice falls back to a transient operating point when stepping fails, and that one drops every .ic
-    if initial and "Transient op started" in result.stdout + result.stderr:
+    if initial and lost_initial_state(result.stdout + result.stderr):
         raise TrimError(f"ngspice run {name} lost its initial state, see {folder / (name + '.log')}")
     (runs if record is None else record).append(
         {"reference": read_values(folder / "reference.txt"), "draw": read_values(folder / "draw.txt")}

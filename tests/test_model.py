@@ -557,8 +557,9 @@ def test_a_held_start_gets_the_stepping_limits_of_the_trim():
     env = {"header": "header.spice", "netlist": "cells.spice"}
     held = model_bench.driver_deck(env, [54] * 4, ["op"], start="bench/lo_state.spice")
     plain = model_bench.driver_deck(env, [54] * 4, ["op"])
-    assert "lo_state.spice" in held and ".option itl1=400 itl2=400" in held
-    assert "lo_state.spice" not in plain and "itl2" not in plain
+    assert "lo_state.spice" in held and "lo_state.spice" not in plain and "itl2" not in plain
+    state = (model_bench.ROOT / "bench/lo_state.spice").read_text().splitlines()
+    assert ".option itl1=400 itl2=400" in state
 
 
 def test_the_buffer_gates_are_part_of_the_held_state():

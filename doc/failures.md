@@ -427,8 +427,8 @@ ripple bench's new run with the LO at rest read 0.515 mV at tt and 1.12 mV at ss
 cascode under the second tail (120u/0.3u, gate on the reference's ra) left 0.90 mV at ss_cold in a
 scratch deck, because the tail is not the path. The buffer's input is now AC-coupled through
 1 pF and biased from vcm through about 5 kohm, so it rests balanced with the LO held, and the rest
-run reads 0.018 mV at tt and 0.009 mV at ss_cold (`signoff sim ... ripple` on the work tree of
-this change, before the drive's loads were raised).
+run reads 0.018 mV at tt and 0.009 mV at ss_cold (the clean-clone CI run of commit b2fefc6,
+transistors with the trim array extracted).
 
 ## Skew that the drive did not pass to the gates
 
@@ -456,7 +456,8 @@ codes, because its cross sensitivity moves 5 % on an 8 nA difference of one reco
 
 With the buffer AC-coupled, the skewed 2.7 GHz record started 3 to 4 mV off its settled pair
 bias and took R_iso C_dec (about 100 ns) to return, so ripple_drift read 2.25 mV at tt and the
-tone read 0.42 mV. Half way up an LO edge the 1 pF input capacitors draw about 4 mA through the
+tone read 0.42 mV (`signoff sim` ripple at tt on the uncommitted tree before commit 64b4b06,
+transistors with the trim array extracted). Half way up an LO edge the 1 pF input capacitors draw about 4 mA through the
 source's 50 ohm, so lo_p and lo_n lag the source by some 0.2 V. The held operating point that
 starts each run left lo_p and lo_n free, put them on the source and with it 0.2 V of wrong
 charge on the capacitors. bench/lo_state.spice now holds both LO inputs as well, and the 1 GHz
@@ -469,13 +470,16 @@ skewed 2.7 GHz record starting 3.5 mV off (-61.3 against -57.8 mV at tt). The sk
 the drive inputs' means 15 mV off vcm during the preset, and moving them back in one step
 changes the drive's duty for the next few nanoseconds, which pushes the gates again. The
 ripple bench now repeats the 15 ns preset and its correction three times for the skewed run,
-and a scratch run of that schedule drifts about 35 uV over 60 ns at tt.
+and a scratch copy of the bench with that schedule drifts about 35 uV over 60 ns at tt. In the
+clean-clone CI run of commit b2fefc6 the skewed record drifts 0.028 to 0.073 mV.
 
 ## Skew taken out by the buffer's input coupling
 
 The buffer's input capacitors remove the mean of the skewed LO, which moves its crossings
 back toward the middle, so a 14 % skew gave only 1.77 % (tt) and 1.41 % (ss_cold) of pair duty
-error at the gates. The ripple bench now skews the LO by 16 %.
+error at the gates, and 16 % with the 288 ohm loads 1.41 % (ss_cold) and 1.45 % (ss_hot), in
+`signoff sim` ripple runs on the uncommitted tree before commit 64b4b06. The ripple bench now
+skews the LO by 22 %, which gives 1.70 to 3.34 % in the clean-clone CI run of commit b2fefc6.
 
 ## Trim runs that lost their held state at ss_cold
 
@@ -483,7 +487,8 @@ On the AC-coupled buffer, three of eight trim samples at ss_cold (runs running_a
 and settle_2) and the model bench's held runs fell back to a transient operating point, which
 drops every .ic. Gmin and source stepping gave up at the default itl2 of 50 iterations a step.
 The trim deck and the held decks of the model bench now set itl1 and itl2 to 400, and all eight
-samples end with figures (residual 0.014 to 0.104 mV). The model bench now fails a held run that
+samples end with figures (residual 0.014 to 0.104 mV, `signoff sim` trim on the uncommitted tree
+before commit 64b4b06). The model bench now fails a held run that
 falls back, as the trim does.
 
 ## lo2g7 records that lost their held state at ss_cold
@@ -494,4 +499,14 @@ record run gave up its gmin and source stepping nominally and on samples 3, 4, 7
 records started from an unheld state, and sample 3 read 1.29 % of duty error. bench/lo_state.spice
 now sets itl1 and itl2 to 400 for every deck that includes it, as the trim does. The same eight
 samples then converge with their held state and read 0.09 to 0.40 %.
+
+## A second preset round at 1 GHz
+
+The 1 GHz ripple record drifts 0.12 mV at ff_cold and 0.34 mV at ff_hot, so its preset was given a
+second corrected round, as the skewed run has. The drift grew instead (0.11 against 0.06 mV at tt,
+0.17 against 0.12 mV at ff_cold, in `signoff sim` ripple runs on the tree of commit 64b4b06), and
+the round was taken out. A scratch record at ff_hot shows the generator outputs vb_k and the
+drive's tail gate, whose filter takes several hundred ns with the tail's gate capacitance,
+returning slowly to their static levels, which the correction does not move. ripple_drift stays
+open.
 
