@@ -386,5 +386,17 @@ ss_cold with the earlier 16 % skew, where it read 0.173 mV, gave little:
    * - both
      - 0.152 mV
 
-So neither the supply share nor the tail's saturation carries most of the skewed term. The
-remaining path was not identified.
+So neither the supply share nor the tail's saturation carries most of the skewed term.
+
+Scratch copies of the skewed run at ss_cold were then made, from the run.sp and cells.spice of the
+clean-clone CI run of commit 835dbea (0.224 mV, 22 % skew). In each, one group of parts was moved
+onto a clean copy of the supply: the buffer (0.136 mV), the drive's loads (0.192 mV), the tail
+reference's mirror and share (0.122 mV), and the buffer with the drive's loads (0.101 mV). So the
+skewed term is the drive's duty error times the supply's pull on every tail's current. The pull
+comes from the 0.25 mV of ripple that the reference lets onto nbias, and from the common mode of
+the buffer's outputs, which reaches the drive's common source through C_in and R_b. A 24 pF MOS
+capacitor on nbias (xcnb, commit 0d89d7e) cuts the nbias ripple to 0.10 mV. ``signoff sim
+signoff/laiquad.toml ripple`` on that circuit (nominal devices, array extracted) reads 0.103 mV
+at tt, 0.153 mV at ss_cold, 0.114 mV at ss_hot, 0.091 mV at ff_cold and 0.060 mV at ff_hot, so
+ripple_bias stays open at three corners. The common-mode path through the drive's inputs is not
+mended (Design failures, "The skewed ripple term, traced").

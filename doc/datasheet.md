@@ -34,7 +34,8 @@ start-up branch that injects current only while the core is off. It feeds four N
 48 uA, one for each generator, whose gates are filtered against VDD. The tails of the CML
 stages take their current (nbias) from a separate vgs/R reference on an rppd resistor with a
 leak start-up, so R*I of every rppd-loaded stage follows the resistor corner, and a third of
-that current comes from a filtered share of VDD. A replica of one drive device on an rppd drop
+that current comes from a filtered share of VDD. A 24 pF MOS capacitor holds nbias against
+vss, so that the supply ripple reaching the tails stays small. A replica of one drive device on an rppd drop
 sets vcm, the input level of the CML pairs, which does not follow VDD.
 
 The LO buffer takes the LO through 1 pF capacitors onto gates biased from vcm through 5 kOhm,

@@ -510,3 +510,39 @@ drive's tail gate, whose filter takes several hundred ns with the tail's gate ca
 returning slowly to their static levels, which the correction does not move. ripple_drift stays
 open.
 
+
+## The skewed ripple term, traced
+
+The skewed 2.7 GHz ripple run read 0.224 mV at ss_cold. Cause: the 22 % skew leaves each drive
+output with a duty error, so anything that makes the supply move the stages' swing or edges
+moves the LO-period mean of the drive's differential output. At ss_cold that mean moved 1.6 mV
+at 10 MHz. C_c passes about a seventh of it into the feed, which gives the gates' 0.24 mV. The
+record's own crossings show the duty at the gates moving by 0.026 % (0.1 ps) at 10 MHz.
+
+Scratch copies of that run were made from the run.sp and cells.spice of the clean-clone CI run
+of commit 835dbea, each with one group of parts moved onto a second, clean copy of the supply:
+
+| Moved to a clean supply | Skewed run |
+|---|---|
+| nothing | 0.224 mV |
+| the LO buffer | 0.136 mV |
+| the drive's loads | 0.192 mV |
+| the tail reference's PMOS mirror and supply share | 0.122 mV |
+| the buffer and the drive's loads | 0.101 mV |
+
+The tail reference let 0.25 mV of ripple onto nbias, so every tail's current moved by about
+0.25 %. The mirror carried the larger share of it (0.167 mV with the mirror alone clean) and
+the supply share the smaller (0.216 mV with the share alone clean). The buffer's output common
+mode follows VDD. About 70 % of it reaches the drive's inputs through C_in and R_b (15 ns). The
+common source follows those inputs by 4.6 mV, and the drive's tail, which is close to or below
+its saturation voltage (design review S2), changes its current with it.
+
+Fix: a 24 pF MOS capacitor (xcnb) now holds nbias against vss. In the scratch copy it cut the
+nbias ripple to 0.097 mV and the skewed run to 0.153 mV. `signoff sim signoff/laiquad.toml
+ripple` on the circuit of commit 0d89d7e, with nominal devices and the array extracted, reads
+0.103 mV at tt, 0.153 mV at ss_cold, 0.114 mV at ss_hot, 0.091 mV at ff_cold and 0.060 mV at
+ff_hot. Powerup's settle reads 1.53 us at ss_cold.
+
+C_dec of 16 pF in place of 4 pF gave 0.189 mV alone and 0.126 mV with the capacitor. That is
+too little for its area, so it was not taken. The buffer's and the drive's common-mode paths are
+not mended, and the row stays open.
