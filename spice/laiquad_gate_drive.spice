@@ -6,8 +6,11 @@
 * lo held.
 xcinp inp outn cap_cmim w=14u l=14u ; 300 fF, 0.75 of the buffer swing reaches the pair
 xcinn inn outp cap_cmim w=14u l=14u ; as xcinp
-xrbp inp vcm vss rhigh w=0.5u l=15u ; about 50 kohm, 15 ns with C_in, 3 % droop in a 0.5 GHz half period
-xrbn inn vcm vss rhigh w=0.5u l=15u ; as xrbp
+* R_b is kept short because the buffer's outputs follow vdd in common mode: with C_in it passes a
+* fifth of that to the pair at 10 MHz, where 50 kohm passed 0.7, and the common source and the
+* tail's current followed it (skewed ripple run at ss_cold 0.086 against 0.153 mV, scratch)
+xrbp inp vcm vss rhigh w=0.5u l=1.5u ; about 5.2 kohm, 1.9 ns with C_in and the pair, 40 % droop in a 0.5 GHz half period
+xrbn inn vcm vss rhigh w=0.5u l=1.5u ; as xrbp
 
 * differential pair
 * drvp drives g1 and g4, which follow lo_p, so it is the drain of the device fed from outn
