@@ -9,6 +9,16 @@ vdd vdd 0 sin({vdd} {ripple} 10meg)
 
 .include bench/lo_state.spice
 
+* slow nodes that carry no mean current with the lo running, so their running mean is their
+* dc level: the drive's tail gate behind its filter, nbias on its 24 pF, and the generator outputs.
+* An operating point taken mid-period charges the gate-drain capacitances of the tails and the
+* feed resistors R_iso at the instant's voltages, not at their means, and these nodes then return
+* to their dc levels over 60 to several hundred ns, inside the record. So the preset runs end with
+* each of them set to its dc level plus its own ripple at that instant, like the feeds.
+.param ic_ntf=0 ic_nbias=0 ic_vb1=0 ic_vb2=0 ic_vb3=0 ic_vb4=0
+.ic v(xdut.xdrive.ntf)={ic_ntf} v(xdut.nbias)={ic_nbias}
+.ic v(xdut.vb1)={ic_vb1} v(xdut.vb2)={ic_vb2} v(xdut.vb3)={ic_vb3} v(xdut.vb4)={ic_vb4}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -19,7 +29,7 @@ set load = ( a b outp outn )
 save g1 g2 g3 g4 v(vdd) i(vdd) xdut.vb1 xdut.vb2 xdut.vb3 xdut.vb4
 save lo_p lo_n xdut.xbuf.gp xdut.xbuf.gn xdut.xbuf.mn xdut.xbuf.mp xdut.xbuf.tail1 xdut.xbuf.tail2 xdut.outp xdut.outn
 save xdut.xdrive.inp xdut.xdrive.inn xdut.xdrive.drvp xdut.xdrive.drvn xdut.xdrive.cs xdut.vcm
-save xdut.xdrive.f1 xdut.xdrive.f2 xdut.xdrive.f3 xdut.xdrive.f4
+save xdut.xdrive.f1 xdut.xdrive.f2 xdut.xdrive.f3 xdut.xdrive.f4 xdut.xdrive.ntf xdut.nbias
 save xload.a xload.b xload.outp xload.outn
 
 * The numbers that steer the runs live in the const plot, which every plot can read. Each
@@ -55,6 +65,10 @@ let skew_share = 0.22
 op
 set dc = $curplot
 let input_level = v(xdut.vcm)
+let ntf_level = v(xdut.xdrive.ntf)
+let nbias_level = v(xdut.nbias)
+alterparam ic_ntf = $&ntf_level
+alterparam ic_nbias = $&nbias_level
 foreach node $inputs
   let value = v({$node})
   alterparam ic_{$node} = $&value
@@ -79,6 +93,7 @@ foreach k 1 2 3 4
   let value = level{$k}
   alterparam ic_g{$k} = $&value
   alterparam ic_f{$k} = $&value
+  alterparam ic_vb{$k} = $&value
 end
 setplot const
 
@@ -157,7 +172,19 @@ foreach stage 1 2
       alterparam ic_f{$k} = $&value
       let value = v(g{$k})[last] + shift
       alterparam ic_g{$k} = $&value
+      let slow = v(xdut.vb{$k})
+      let slow_mean = (mean(slow)*(steps + 1) - (slow[0] + slow[steps])/2)/steps
+      let value = slow[last] + {$dc}.level{$k} - slow_mean
+      alterparam ic_vb{$k} = $&value
     end
+    let slow = v(xdut.xdrive.ntf)
+    let slow_mean = (mean(slow)*(steps + 1) - (slow[0] + slow[steps])/2)/steps
+    let value = slow[last] + {$dc}.ntf_level - slow_mean
+    alterparam ic_ntf = $&value
+    let slow = v(xdut.nbias)
+    let slow_mean = (mean(slow)*(steps + 1) - (slow[0] + slow[steps])/2)/steps
+    let value = slow[last] + {$dc}.nbias_level - slow_mean
+    alterparam ic_nbias = $&value
     setplot const
     let round = round + 1
   end
@@ -218,7 +245,13 @@ foreach k 1 2 3 4
   alterparam ic_g{$k} = $&value
   let value = v(xdut.xdrive.f{$k})
   alterparam ic_f{$k} = $&value
+  let value = v(xdut.vb{$k})
+  alterparam ic_vb{$k} = $&value
 end
+let value = v(xdut.xdrive.ntf)
+alterparam ic_ntf = $&value
+let value = v(xdut.nbias)
+alterparam ic_nbias = $&value
 setplot const
 alterparam ripple = 10m
 reset

@@ -397,6 +397,15 @@ comes from the 0.25 mV of ripple that the reference lets onto nbias, and from th
 the buffer's outputs, which reaches the drive's common source through C_in and R_b. A 24 pF MOS
 capacitor on nbias (xcnb, commit 0d89d7e) cuts the nbias ripple to 0.10 mV. ``signoff sim
 signoff/laiquad.toml ripple`` on that circuit (nominal devices, array extracted) reads 0.103 mV
-at tt, 0.153 mV at ss_cold, 0.114 mV at ss_hot, 0.091 mV at ff_cold and 0.060 mV at ff_hot, so
-ripple_bias stays open at three corners. The common-mode path through the drive's inputs is not
-mended (Design failures, "The skewed ripple term, traced").
+at tt, 0.153 mV at ss_cold, 0.114 mV at ss_hot, 0.091 mV at ff_cold and 0.060 mV at ff_hot. The
+drive's R_b of 5.2 kΩ in place of 50 kΩ (commit 52409e2) passes a fifth of the buffer's
+common-mode ripple to the pair at 10 MHz, where 50 kΩ passed 0.7. With it the skewed run reads
+0.054 mV at tt and 0.087 mV at ss_cold, and every run of the ripple bench is met at all five
+corners (Design failures, "The skewed ripple term, traced"). The drive's tail is still below
+saturation at rest at four corners, so S2 itself stays open, but the ripple rows no longer
+hang on it.
+
+The ripple records had drifted at the fast corners because the slow nodes without a mean
+current (the drive's tail gate, nbias and the generator outputs) started from charges taken
+at one instant of the LO period. The ripple bench now sets them like the feeds (Design
+failures, "A ripple record that drifted at the fast corners").

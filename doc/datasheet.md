@@ -41,7 +41,7 @@ sets vcm, the input level of the CML pairs, which does not follow VDD.
 The LO buffer takes the LO through 1 pF capacitors onto gates biased from vcm through 5 kOhm,
 so it rests balanced with the LO held or absent. It is two NMOS differential pairs in cascade
 (0.8 and 1.2 mA) with rppd loads. The gate drive takes each buffer output through a 300 fF
-input capacitor to one NMOS differential pair biased from vcm through 50 kOhm of rhigh, with
+input capacitor to one NMOS differential pair biased from vcm through 5.2 kOhm of rhigh, with
 288 Ohm rppd loads and a 3 mA tail behind a 33 kOhm filter. Each drive output drives its two
 gates through 300 fF coupling capacitors (cap_cmim). Each gate is fed from its generator through R_iso (15 kOhm), a feed
 node decoupled to VDD by C_dec (4 pF) and R_feed (4 kOhm), so the LO kickback and the feed

@@ -544,5 +544,29 @@ ripple` on the circuit of commit 0d89d7e, with nominal devices and the array ext
 ff_hot. Powerup's settle reads 1.53 us at ss_cold.
 
 C_dec of 16 pF in place of 4 pF gave 0.189 mV alone and 0.126 mV with the capacitor. That is
-too little for its area, so it was not taken. The buffer's and the drive's common-mode paths are
-not mended, and the row stays open.
+too little for its area, so it was not taken.
+
+The drive's R_b then went from about 50 kohm to 5.2 kohm (commit 52409e2). With C_in, R_b had
+passed 70 % of the buffer's common-mode ripple to the drive's pair at 10 MHz. With 5.2 kohm it
+passes about a fifth. In scratch copies at ss_cold, 17 kohm gave 0.116 mV, 8.5 kohm 0.094 mV and
+5.2 kohm 0.086 mV. The ripple bench on that circuit, with the drift fix below, reads 0.054 mV at
+tt, 0.087 mV at ss_cold, 0.064 mV at ss_hot, 0.066 mV at ff_cold and 0.042 mV at ff_hot (`signoff
+sim signoff/laiquad.toml ripple`, nominal devices, array extracted). The drive's input now droops
+40 % in a 0.5 GHz half period and still switches the pair. In `signoff sim` runs on the same
+circuit, lo_end_500m reads 0.360 V at ff_hot against 0.422 V before, and lo_swing 0.419 V at
+ss_hot against 0.424 V.
+
+## A ripple record that drifted at the fast corners
+
+The 1 GHz ripple record drifted 0.337 mV at ff_hot and 0.118 mV at ff_cold, and 0.368 mV at
+ff_hot once the drive's R_b was 5.2 kohm. Cause: each run starts from an operating point taken at
+one instant of the LO period. That charges the tails' gate-drain capacitances and the feed
+resistors R_iso at the instant's voltages, not at their means. The drive's tail gate (ntf,
+several hundred ns behind its filter), nbias (60 ns on its 24 pF) and the generator outputs vb_k
+then returned to their dc levels inside the 200 ns record. A scratch copy of the ff_hot record
+showed vb2 falling 0.185 mV and ntf 0.187 mV from its first 100 ns to its second. Fix: the
+ripple bench holds these nodes too. Each preset run ends with every one of them set to its dc
+level plus its own ripple at the last instant, as the feeds already were, because none of them
+carries a mean current with the LO running. `signoff sim signoff/laiquad.toml ripple` on the
+circuit of commit 52409e2 with this bench reads a drift of 0.0011 mV at tt and 0.029 mV at
+ff_hot for the 1 GHz record, against 0.099 and 0.368 mV without it.
