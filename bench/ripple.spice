@@ -10,10 +10,11 @@ vdd vdd 0 sin({vdd} {ripple} 10meg)
 .include bench/lo_state.spice
 
 * slow nodes that carry no mean current with the lo running, so their running mean is their
-* dc level: the drive's tail gate behind its filter, nbias on its 24 pF, and the generator outputs.
+* dc level: the drive's tail gate behind its filter, nbias on its 24 pF (40 ns at tt), and the
+* generator outputs.
 * An operating point taken mid-period charges the gate-drain capacitances of the tails and the
 * feed resistors R_iso at the instant's voltages, not at their means, and these nodes then return
-* to their dc levels over 60 to several hundred ns, inside the record. So the preset runs end with
+* to their dc levels over 40 to several hundred ns, inside the record. So the preset runs end with
 * each of them set to its dc level plus its own ripple at that instant, like the feeds.
 .param ic_ntf=0 ic_nbias=0 ic_vb1=0 ic_vb2=0 ic_vb3=0 ic_vb4=0
 .ic v(xdut.xdrive.ntf)={ic_ntf} v(xdut.nbias)={ic_nbias}

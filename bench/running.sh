@@ -74,8 +74,8 @@ them held, and the decks allow 400 iterations a gmin or source step (see the des
 
 | Slow node | Time constant at tt | Set to |
 |---|---|---|
-| buffer gates gp, gn (5 kΩ with 1 pF) and drive inputs inp, inn (50 kΩ R_b with 300 fF) | 5 ns and 15 ns | their mean over the last period on the static vcm, because no mean current flows through their bias resistors |
-| vcm, the drive's tail gate ntf and nbias | 65 ns, several hundred ns with the tail's gate capacitance, 21 ns | their mean over the last period on their static levels |
+| buffer gates gp, gn (5 kΩ with 1 pF) and drive inputs inp, inn (5.2 kΩ R_b with 300 fF) | 5 ns and 2 ns | their mean over the last period on the static vcm, because no mean current flows through their bias resistors |
+| vcm, the drive's tail gate ntf and nbias | 65 ns, several hundred ns with the tail's gate capacitance, 40 ns on its 24 pF | their mean over the last period on their static levels |
 | generator diodes vd_k and level shifts vm_k, vb_k | 30 ns and more | their static levels |
 | feeds f_k (R_iso C_dec, 60 ns, 91 ns at ss_cold with wcs parts) | about 94 ns with the bias node's own resistance | moved with their gates, so that the mean over the last period sits on the static vb_k, because no mean current flows through R_iso in the steady state |
 

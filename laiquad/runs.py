@@ -7,10 +7,12 @@ import tomllib
 from pathlib import Path
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+# a name may hold a decimal point, as in supply_3.16mhz_a_mv
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 WHERE = re.compile(r"^(\w+)(?: sample (\d+))?$")
 SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
-SUPPLY_FREQUENCIES_MHZ = (1, 3, 10, 30, 100)
+# the labels the model bench prints for its supply sweep, two points a decade (the ".3g" of each)
+SUPPLY_FREQUENCIES_MHZ = ("1", "3.16", "10", "31.6", "100")
 
 
 class RunError(ValueError):
@@ -101,13 +103,13 @@ def sample_folders(bench_folder, corner):
 
 
 def supply_points(figures):
-    """Model points that the run printed, as (frequency, pair, mV); names not printed are left out."""
+    """Model points that the run printed, as (frequency in MHz, pair, mV); names not printed are left out."""
     points = []
     for frequency in SUPPLY_FREQUENCIES_MHZ:
         for pair in ("a", "b"):
             name = f"supply_{frequency}mhz_{pair}_mv"
             if name in figures:
-                points.append((frequency, pair, figures[name]))
+                points.append((float(frequency), pair, figures[name]))
     return points
 
 

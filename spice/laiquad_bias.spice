@@ -35,8 +35,8 @@ xp_m ra rp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; matches xp_d
 xp_t nbias rp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; copy for the tail diode
 xnb nbias nbias vss vss sg13_lv_nmos w=12u l=1u ng=6 ; the tails' unit, 2u/1u at 9 uA, near weak inversion for a low tail vdsat
 xcnb vss nbias vss vss sg13_lv_nmos w=100u l=22.5u ng=10 ; mos cap, 24 pF from 0.36 to 0.47 V and 1.6 nA of gate current at ss: holds nbias
-* against vss at 10 MHz, where xnb alone is some 2.5 kohm, so the supply current of xp_t and the share
-* reaches the tails 2.6 times weaker (nbias ripple 0.25 against 0.10 mV at ss_cold)
+* against vss at 10 MHz, where nbias is about 1.6 kohm at tt (40 ns with it), so the supply current of
+* xp_t and the share reaches the tails 2.6 times weaker (nbias ripple 0.25 against 0.10 mV at ss_cold)
 * A third of the tail current comes from vdd through xrx1 and xrx2. vgs/R alone leaves R*I 14 % low at
 * ff_hot, where vdd is highest, and this share lifts it there as much as it lowers it at ss_cold.
 * xcx keeps the supply ripple out of the tails.

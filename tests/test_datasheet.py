@@ -117,6 +117,13 @@ def test_supply_points_keep_what_was_printed():
     assert supply_points({}) == []
 
 
+def test_supply_points_read_the_model_benchs_labels(tmp_path):
+    # the model bench prints its sweep's frequencies with .3g, so two of five carry a decimal point
+    path = tmp_path / "command.log"
+    path.write_text("supply_3.16mhz_a_mv = 0.05\nsupply_31.6mhz_b_mv = 0.08\nsupply_10mhz_mv = 0.01\n")
+    assert supply_points(read_figures(path)) == [(3.16, "a", 0.05), (31.6, "b", 0.08)]
+
+
 def test_pending_keys_and_reasons(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# open items\n\ndriver:spec:power   over at ff\nmodel   comes later\n")

@@ -70,7 +70,9 @@ from vcm, a level that the bias block holds against vss, so the stage switches o
 crossing of the differential LO. The buffer's own input is AC-coupled through 1 pF and biased
 from vcm too, so every stage rests balanced with the LO held or absent. The rppd loads and the
 tails share one vgs/R reference with a third of its current taken from a filtered supply share,
-so R*I of every CML stage follows the loads' rppd. The reference is a loop of its own with a
+so R*I of every CML stage follows the loads' rppd. A 24 pF MOS capacitor holds the tails' bias
+against vss at the ripple's frequencies. The buffer's outputs follow VDD in common mode, and the drive's
+inputs are biased through 5.2 kOhm, so only about a fifth of that ripple reaches them at 10 MHz. The reference is a loop of its own with a
 leak start-up, held by the row tail_reference_startup.
 
 The figures below come from the clean-clone CI run of commit b2fefc6 (`bash .ci/run`, exit 0

@@ -562,7 +562,7 @@ The 1 GHz ripple record drifted 0.337 mV at ff_hot and 0.118 mV at ff_cold, and 
 ff_hot once the drive's R_b was 5.2 kohm. Cause: each run starts from an operating point taken at
 one instant of the LO period. That charges the tails' gate-drain capacitances and the feed
 resistors R_iso at the instant's voltages, not at their means. The drive's tail gate (ntf,
-several hundred ns behind its filter), nbias (60 ns on its 24 pF) and the generator outputs vb_k
+several hundred ns behind its filter), nbias (about 40 ns at tt on its 24 pF) and the generator outputs vb_k
 then returned to their dc levels inside the 200 ns record. A scratch copy of the ff_hot record
 showed vb2 falling 0.185 mV and ntf 0.187 mV from its first 100 ns to its second. Fix: the
 ripple bench holds these nodes too. Each preset run ends with every one of them set to its dc
@@ -570,3 +570,12 @@ level plus its own ripple at the last instant, as the feeds already were, becaus
 carries a mean current with the LO running. `signoff sim signoff/laiquad.toml ripple` on the
 circuit of commit 52409e2 with this bench reads a drift of 0.0011 mV at tt and 0.029 mV at
 ff_hot for the 1 GHz record, against 0.099 and 0.368 mV without it.
+
+## Plots that could not read the model's supply sweep
+
+`make plots` stopped at the supply-coupling figure: "cannot read 'supply_3.16mhz_a_mv =
+0.051419'". Cause: the model bench labels its sweep's points with three significant digits, so
+two of its five names carry a decimal point. The figure reader took only word characters, and
+its list of frequencies (1, 3, 10, 30, 100 MHz) did not match the labels either. Fix: the reader
+accepts a decimal point in a name, the list holds the labels the model bench prints, and a test
+reads them.

@@ -3,60 +3,32 @@
 The mixer load's transconductor takes two tones at 1.01 and 1.0103 GHz, each from a differential
 source of 50 ohm with -10 dBm available, while the whole driver runs the LO at 1 GHz. The load is
 the variant bench/mixer_load_rf.spice, which adds only the rf input and probes, so the mismatch
-draw of sample 1 is the one the trim bench sees. Each of the two states (code 54 on every gate,
-and the trimmed codes) runs twice, with both tones in one sign and then in the other, 0.5 us to
-settle and then one whole period of the 300 kHz IM2. Half the sum of the two IF outputs (out+
-minus out-) holds the even-order products alone and half the difference the odd ones, so the
-10 MHz tone and IM3 cannot leak into the IM2 reading. Both are averaged over each LO period
-before their spectra are read. IIP2 is the available power of each tone plus the ratio of the
-10 MHz tone to the 300 kHz IM2. The model's figure (laiquad/model.py, iip2_dbm) comes from the
-same sample's offsets in operation, with its parameters taken from block runs at tt.
+draw of sample 1 is the one the trim bench sees. The trim of that sample on its offset in
+operation gives the codes. Each of the two states (code 54 on every gate, and the trimmed codes)
+runs twice, with both tones in one sign and then in the other, 0.5 us to settle and then one whole
+period of the 300 kHz IM2. Half the sum of the two IF outputs (out+ minus out-) holds the
+even-order products alone and half the difference the odd ones, so the 10 MHz tone and IM3 cannot
+leak into the IM2 reading. Both are averaged over each LO period before their spectra are read.
+IIP2 is the available power of each tone plus the ratio of the 10 MHz tone to the 300 kHz IM2.
+The model's figure comes from the same sample's offsets in operation, with its parameters taken
+from block runs of the same corner.
 
-## Results, sample 1 at tt
+The results below were written by `make iip2` on commit 52409e2,
+which runs `signoff sim bench/iip2.toml iip2 -j 2` and keeps what it printed.
 
-| State | Codes | Offset in operation, pair A / B | 10 MHz tone | IM2 at 300 kHz | IM3 | IIP2, transistors | IIP2, model |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| untrimmed | 54, 54, 54, 54 | -4.67 / -8.63 mV | 35.88 mV | 8.32 uV | -33.6 dBc | 62.7 dBm | 51.6 dBm |
-| trimmed (static trim) | 56, 40, 56, 51 | +3.00 / -6.27 mV | 35.87 mV | 5.02 uV | -33.6 dBc | 67.1 dBm | 64.2 dBm |
+| Two-tone IIP2 of mismatch sample 1 at the untrimmed codes, tones 1.01 and 1.0103 GHz, LO 1 GHz (transistors) | no limit | 68 | dBm | tt | 68 | 68 | measured on the schematic (stretch) |
+| Two-tone IIP2 of mismatch sample 1 at its trimmed codes (transistors) | no limit | 71.17 | dBm | tt | 71.17 | 71.17 | measured on the schematic (stretch) |
+| IIP2 the model predicts from the sample's offsets in operation at the untrimmed codes (model) | no limit | 60.34 | dBm | tt | 60.34 | 60.34 | measured on the schematic (stretch) |
+| IIP2 the model predicts from the sample's offsets in operation at its trimmed codes (model) | no limit | 112.2 | dBm | tt | 112.2 | 112.2 | measured on the schematic (stretch) |
 
-The even part of the IF output, in uV, at each multiple of 300 kHz over the same window:
-
-| State | 300 k | 600 k | 900 k | 1.2 M | 1.5 M | 1.8 M | 2.1 M | 2.4 M | 2.7 M | 3.0 M |
-|---|---|---|---|---|---|---|---|---|---|---|
-| untrimmed | 8.321 | 0.554 | 0.230 | 0.215 | 0.107 | 0.065 | 0.014 | 0.069 | 0.114 | 0.053 |
-| trimmed | 5.019 | 0.230 | 0.190 | 0.041 | 0.026 | 0.027 | 0.074 | 0.038 | 0.048 | 0.084 |
-
-The IM2 stands 20 dB or more above every other bin. The even part drifts by 1.9 uV (untrimmed)
-and 1.6 uV (trimmed) from the first 100 ns of the window to the last, which can move the 300 kHz
-reading by about 0.6 uV. The model's linear 10 MHz tone is 37.35 mV at this level, so the
-transistors are 0.35 dB compressed, as the IM3 of -34 dBc implies.
-
-## Model against transistors
-
-The model reads 11 dB lower than the transistors at the untrimmed codes and 3 dB lower at the
-trimmed ones. On transistors the IM2 falls 4.4 dB from one state to the other, where the sum of
-both pairs' offsets, which sets every mechanism of the model, falls 12.2 dB. Both states together
-fit an IM2 of 0.33 uV per mV of that sum plus about 4 uV that does not follow it. The model
-gives 2.35 uV per mV and has no term of the second kind, so it overstates the part that follows
-the offsets and misses a residue near +70 dBm that no trim of the pair offsets would remove. The
-model's mechanisms at the untrimmed codes put the source capacitance first (57.1 dBm alone), the
-tail's low-frequency IM2 next (60.3 dBm) and the switches' direct products last (71.0 dBm). The
-model's conversion gain matches within 0.4 dB. An IIP2 gain that the model predicts is therefore
-not confirmed on transistors.
-
-## How this record was made
-
-The trim on the offset in operation (trim.trim_sample) was not built when this run was made, so
-the trimmed codes are those of the static trim of the first release, from a stand-in of the same
-contract kept outside the project. The run was `IIP2_JOBS=1 signoff sim
-build/scratch/iip2_scratch.toml iip2 --corner tt -j 2` on commit 7a42e6d, a copy of
-bench/iip2.toml whose command puts the stand-in in place of trim.trim_sample. Its last step
-stopped on a window check that refused a record 3 ps short of one IM2 period, which commit
-b44b402 mends, and the spectra above were read from its four records with the same functions
-(lo_average and tone of laiquad/iip2_run.py). The two minus-sign decks were also run on their
-own, and their records match the run's sample for sample (untrimmed) and within 0.9 uV (trimmed,
-saved from 1 ns earlier). The
-offsets in operation at the trimmed codes are those of doc/running.md for the same sample, codes
-and circuit, because the stand-in's own record of them was overwritten. Each run of 3.8 us took
-about 62 minutes of one core. `make iip2` repeats the whole run with the trim on the offset in
-operation and writes this file again.
+```
+iip2 tt: lo_slope_v_per_ns=8.956, switch_gm_ms=15.61, source_cap_ff=682.2, transconductor_g1_ms=1.557, transconductor_g2_ma_per_v2=0.6357, transconductor_rf_ms=0.7569, load_ohm=211.9, tone_dbm=-10, code1=57, code2=50, code3=46, code4=61, voff_running_before_a_mv=-3.2188, voff_running_before_b_mv=7.1438, fundamental_before_mv=35.993, second_tone_before_mv=35.976, im3_before_dbc=-33.55, even_before_300khz_uv=4.529, even_before_600khz_uv=0.1134, even_before_900khz_uv=0.05586, even_before_1200khz_uv=0.1103, even_before_1500khz_uv=0.09821, even_before_1800khz_uv=0.1093, even_before_2100khz_uv=0.05741, even_before_2400khz_uv=0.1387, even_before_2700khz_uv=0.008008, even_before_3000khz_uv=0.06362, iip2_before_dbm=68, model_iip2_before_dbm=60.34, voff_running_after_a_mv=0.011144 and 16 more
+row iip2_before, measured on the schematic: 68 dBm (no limit) at tt
+row iip2_after, measured on the schematic: 71.17 dBm (no limit) at tt
+row model_iip2_before, measured on the schematic: 60.34 dBm (no limit) at tt
+row model_iip2_after, measured on the schematic: 112.2 dBm (no limit) at tt
+Not a sign-off. Schematic of laiquad_bias, laiquad_lo_buffer, laiquad_gate_drive; runs in build/iip2/iip2/spec
+exit status 0
+```

@@ -59,8 +59,8 @@ them held, and the decks allow 400 iterations a gmin or source step (see the des
 
 | Slow node | Time constant at tt | Set to |
 |---|---|---|
-| buffer gates gp, gn (5 kΩ with 1 pF) and drive inputs inp, inn (50 kΩ R_b with 300 fF) | 5 ns and 15 ns | their mean over the last period on the static vcm, because no mean current flows through their bias resistors |
-| vcm, the drive's tail gate ntf and nbias | 65 ns, several hundred ns with the tail's gate capacitance, 21 ns | their mean over the last period on their static levels |
+| buffer gates gp, gn (5 kΩ with 1 pF) and drive inputs inp, inn (5.2 kΩ R_b with 300 fF) | 5 ns and 2 ns | their mean over the last period on the static vcm, because no mean current flows through their bias resistors |
+| vcm, the drive's tail gate ntf and nbias | 65 ns, several hundred ns with the tail's gate capacitance, 40 ns on its 24 pF | their mean over the last period on their static levels |
 | generator diodes vd_k and level shifts vm_k, vb_k | 30 ns and more | their static levels |
 | feeds f_k (R_iso C_dec, 60 ns, 91 ns at ss_cold with wcs parts) | about 94 ns with the bias node's own resistance | moved with their gates, so that the mean over the last period sits on the static vb_k, because no mean current flows through R_iso in the steady state |
 
@@ -88,17 +88,17 @@ slowest. `make running` runs `signoff sim bench/running.toml trim_long -j 2` on 
 samples: the trim as in CI, then its trimmed codes once more from the same settled state for 455 LO
 periods, of which the last 4 are averaged (residual_long_mv). CI does not run it.
 
-The results below were written by `make running` on commit bed227c.
+The results below were written by `make running` on commit 52409e2.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual offset in operation after trim, LO at 1 GHz, worst pair, record of 4 LO periods (transistors) | at most 1 | 0.027548 | mV | ss_cold sample 1 | 0.0066417 | 0.027548 | met on the schematic |
-| The same codes recorded at the end of 455 LO periods, five R_iso C_dec (transistors) | at most 1 | 0.024407 | mV | ss_cold sample 2 | 0.012279 | 0.024407 | met on the schematic |
+| Residual offset in operation after trim, LO at 1 GHz, worst pair, record of 4 LO periods (transistors) | at most 1 | 0.11177 | mV | ss_cold sample 1 | 0.0075542 | 0.11177 | met on the schematic |
+| The same codes recorded at the end of 455 LO periods, five R_iso C_dec (transistors) | at most 1 | 0.10979 | mV | ss_cold sample 1 | 0.020536 | 0.10979 | met on the schematic |
 
 ```
-trim_long ss_cold mismatch: draw_runs=16, code1=44..48(sigma 2.83), code2=54..69(sigma 10.6), code3=47..62(sigma 10.6), code4=51..56(sigma 3.54), voff_before_a_mv=2.1291..8.695(sigma 4.64), voff_before_b_mv=-1.889..1.4755(sigma 2.38), voff_before_mv=2.1291..8.695(sigma 4.64), residual_a_mv=-0.018286..-0.0005683(sigma 0.0125), residual_b_mv=-0.0066417..0.027548(sigma 0.0242), residual_mv=0.0066417..0.027548(sigma 0.0148), voff_before_static_a_mv=1.7351..6.0057(sigma 3.02), voff_before_static_b_mv=-1.6339..1.1371(sigma 1.96), voff_before_static_mv=1.7351..6.0057(sigma 3.02), residual_static_a_mv=-2.7787..-0.41532(sigma 1.67), residual_static_b_mv=-0.33009..0.41624(sigma 0.528), residual_static_mv=0.41532..2.7787(sigma 1.67), residual_long_a_mv=-0.0019284..0.010898(sigma 0.00907), residual_long_b_mv=-0.024407..-0.012279(sigma 0.00858), residual_long_mv=0.012279..0.024407(sigma 0.00858), sensitivity_aa_ma_per_v=-1.4443..-1.4386(sigma 0.00403), sensitivity_ab_ma_per_v=0.37894..0.3873(sigma 0.00591), sensitivity_ba_ma_per_v=0.39105..0.4218(sigma 0.0217), sensitivity_bb_ma_per_v=-1.4206..-1.3896(sigma 0.0219), record_drift_mv=0.025392..0.027439(sigma 0.00145), model_gate_error_mv=0.00059767..0.0016428(sigma 0.000739)
-row residual_voff, met on the schematic: 0.027548 mV (at most 1) at ss_cold sample 1; 2 values from 0.0066417 to 0.027548
-row residual_long, met on the schematic: 0.024407 mV (at most 1) at ss_cold sample 2; 2 values from 0.012279 to 0.024407
+trim_long ss_cold mismatch: draw_runs=12..16(sigma 2.83), code1=54..60(sigma 4.24), code2=49..51(sigma 1.41), code3=44..53(sigma 6.36), code4=55..62(sigma 4.95), voff_before_a_mv=-3.1602..-1.8925(sigma 0.896), voff_before_b_mv=3.0955..4.0222(sigma 0.655), voff_before_mv=3.1602..4.0222(sigma 0.61), residual_a_mv=-0.11177..0.0075542(sigma 0.0844), residual_b_mv=-0.070659..0.00020774(sigma 0.0501), residual_mv=0.0075542..0.11177(sigma 0.0737), voff_before_static_a_mv=-2.3628..-1.3337(sigma 0.728), voff_before_static_b_mv=1.4437..2.4914(sigma 0.741), voff_before_static_mv=1.4437..2.4914(sigma 0.741), residual_static_a_mv=-0.56549..1.8532(sigma 1.71), residual_static_b_mv=-1.6072..-1.5977(sigma 0.00672), residual_static_mv=1.5977..1.8532(sigma 0.181), residual_long_a_mv=-0.10979..-0.00087407(sigma 0.077), residual_long_b_mv=-0.092246..0.020536(sigma 0.0797), residual_long_mv=0.020536..0.10979(sigma 0.0631), sensitivity_aa_ma_per_v=-1.4411..-1.4368(sigma 0.00304), sensitivity_ab_ma_per_v=0.38857..0.39088(sigma 0.00163), sensitivity_ba_ma_per_v=0.39256..0.4033(sigma 0.00759), sensitivity_bb_ma_per_v=-1.4252..-1.4052(sigma 0.0141), record_drift_mv=0.0087487..0.016484(sigma 0.00547), model_gate_error_mv=0.0011672..0.0016575(sigma 0.000347)
+row residual_voff, met on the schematic: 0.11177 mV (at most 1) at ss_cold sample 1; 2 values from 0.0075542 to 0.11177
+row residual_long, met on the schematic: 0.10979 mV (at most 1) at ss_cold sample 1; 2 values from 0.020536 to 0.10979
 Not a sign-off. Schematic of laiquad_bias, laiquad_lo_buffer, laiquad_gate_drive; runs in build/running/trim_long/spec
 exit status 0
 ```
