@@ -191,9 +191,6 @@ this drive.
 
 ## Figures
 
-Figures 2 to 5 were made on the first-release drive, with its inverter chains, and have not been
-made again on the symmetric CML drive.
-
 ![Trim law](trim_law.png)
 
 Figure 1. Gate bias of g1 against code at the five corners with the LO at rest, and the step
@@ -220,9 +217,8 @@ pairs at codes 0 and 127. Runs: the model bench at tt (lines) and the ripple ben
 ![Power-up](powerup.png)
 
 Figure 5. Power-up at ss_cold with VDD ramped from 0 to 1.08 V in 1 µs and the LO at rest.
-Run: powerup at ss_cold, nominal models. View: transistors, trim array extracted. While the
-chains start, the gates of one phase can rise to about 0.2 V above the ramping VDD for a few
-tens of ns at ss_cold, and they stay below 1.1 V.
+Run: powerup at ss_cold, nominal models. View: transistors, trim array extracted. The gates
+follow the ramping VDD through C_dec until the generators start, and stay below it.
 
 ![Trim array layout](trim_array.png)
 
