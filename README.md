@@ -75,35 +75,35 @@ against vss at the ripple's frequencies. The buffer's outputs follow VDD in comm
 inputs are biased through 5.2 kOhm, so only about a fifth of that ripple reaches them at 10 MHz. The reference is a loop of its own with a
 leak start-up, held by the row tail_reference_startup.
 
-The figures below come from the clean-clone CI run of commit b2fefc6 (`bash .ci/run`, exit 0
-in 1723 s), whose benches simulate transistors with the trim array extracted and the rest of the
-driver schematic, nominal devices unless samples are named.
+The figures below come from the clean-clone CI run of commit 97237e8 (`bash .ci/run` in
+1735 s). Its spec check passed 20 of 20 rows. Its fault check stopped on a planted patch that no
+longer applied, which was then remade. Its benches simulate transistors with the trim array
+extracted and the rest of the driver schematic, with nominal devices unless samples are named.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.424 to 0.529 V | every corner, least at ss_hot |
-| Stage R*I while running (printed) | none | 0.822 to 0.892 V | every corner |
-| Pair duty error at 2.7 GHz over mismatch | <= 1.5 % | at most 0.396 % | 8 samples at every corner |
-| Power, LO at 2.7 GHz | <= 7.2 mW | 6.58 mW | tt |
-| Power, LO at 997 MHz | <= 7.2 mW | 6.69 mW | tt |
+| Differential LO at the gates, 2.7 GHz | >= 0.4 V | 0.419 to 0.525 V | every corner, least at ss_hot |
+| Stage R*I while running (printed) | none | 0.820 to 0.892 V | every corner |
+| Pair duty error at 2.7 GHz over mismatch | <= 1.5 % | at most 0.613 % | 8 samples at every corner |
+| Power, LO at 2.7 GHz | <= 7.2 mW | 6.57 mW | tt |
+| Power, LO at 997 MHz | <= 7.2 mW | 6.68 mW | tt |
 | Power, LO at rest | <= 7.2 mW | 6.43 mW | tt |
-| Pair at the end of a 0.5 GHz half period | >= 0.25 V | 0.422 V | ff_hot, the least |
+| Pair at the end of a 0.5 GHz half period | >= 0.25 V | 0.360 V | ff_hot, the least |
 | Tail reference after power-up | >= 20 uA | 34.9 uA | ss_hot, the least |
-| Residual offset in operation after trim | <= 1 mV | 0.0045 to 0.229 mV | 8 samples at every corner |
-| Gate bias moved by 10 mV, 10 MHz VDD ripple, LO at 1 GHz | <= 0.1 mV | 0.006 to 0.072 mV | every corner |
-| The same, LO at rest | <= 0.1 mV | 0.009 to 0.032 mV | every corner |
-| The same, 2.7 GHz LO skewed 22 % of a period | <= 0.1 mV | 0.077 to 0.224 mV | every corner, 0.224 mV at ss_cold |
-| Duty error that the skewed run puts at the gates | >= 1.5 % | 1.70 to 3.34 % | every corner |
-| Drift of a ripple record | <= 0.1 mV | 0.058 to 0.336 mV | every corner, 0.121 and 0.336 mV at ff_cold and ff_hot (1 GHz) |
+| Residual offset in operation after trim | <= 1 mV | 0.0033 to 0.251 mV | 8 samples at every corner |
+| Gate bias moved by 10 mV, 10 MHz VDD ripple, worst of the three runs | <= 0.1 mV | 0.0425 to 0.0869 mV | every corner, most at ss_cold |
+| Duty error that the skewed run puts at the gates | >= 1.5 % | 1.86 to 3.67 % | every corner |
+| Drift of a ripple record | <= 0.1 mV | 0.0107 to 0.0468 mV | every corner |
 
-Supply rejection is met with the LO running at 1 GHz and with the LO at rest, but not in the
-skewed 2.7 GHz run at tt and the slow corners, and the 1 GHz record still drifts at the fast
-corners (ripple_drift). lo_swing misses 0.4 V at the ff_hot_low crossing (0.367 V,
-doc/crossings.md). These items, the drive tail's saturation (design review S2) and the records
-not yet made again on this drive (the 100-sample run, the transistor IIP2 run and the datasheet
-tables) stand in signoff/pending with their figures. `make running` was run on this drive
-(doc/running.md, commit bed227c, transistors with the array extracted): at ss_cold the trim's
-four-period records and a record five R_iso C_dec long agree within 0.04 mV.
+Supply rejection is met at every corner in all three runs of the ripple bench: the LO at 1 GHz,
+the LO at 2.7 GHz skewed 22 % of a period, and the LO at rest. lo_swing misses 0.4 V at the
+ff_hot_low crossing (0.356 V, doc/crossings.md, `make crossings` on commit 52409e2). That miss,
+the drive tail's saturation (design review S2), two measurement doubts (duty_error_record,
+trim_settling) and the model's IIP2 against the transistor run (iip2_model) stand in
+signoff/pending with their figures. `make running` on commit 52409e2 (doc/running.md,
+transistors with the array extracted) shows that at ss_cold the trim's four-period records
+agree within 0.013 mV with a record five R_iso C_dec long. `make samples` on the same commit
+(doc/samples.md) trims 100 tt samples to at most 0.229 mV of offset in operation.
 
 The trim of a sample nulls each pair's offset in operation, with the LO running at 1 GHz,
 because that is the offset that sets the mixer's IIP2. It characterises the four generators

@@ -579,3 +579,10 @@ two of its five names carry a decimal point. The figure reader took only word ch
 its list of frequencies (1, 3, 10, 30, 100 MHz) did not match the labels either. Fix: the reader
 accepts a decimal point in a name, the list holds the labels the model bench prints, and a test
 reads them.
+
+## A planted fault that stopped applying
+
+The clean-clone CI run of commit 97237e8 passed its spec check, 20 of 20 rows, but its fault
+check stopped: the patch of the drive-input wiring slip failed to apply. Cause: the patch carried
+the R_b lines as context, and commit 52409e2 had changed them. Fix: the patch is remade against
+the present drive, with the same one-line slip and the same header.
