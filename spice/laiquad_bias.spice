@@ -39,7 +39,7 @@ xcnb vss nbias vss vss sg13_lv_nmos w=100u l=22.5u ng=10 ; mos cap, 24 pF from 0
 * xp_t and the share reaches the tails 2.6 times weaker (nbias ripple 0.25 against 0.10 mV at ss_cold)
 * A third of the tail current comes from vdd through xrx1 and xrx2. vgs/R alone leaves R*I 14 % low at
 * ff_hot, where vdd is highest, and this share lifts it there as much as it lowers it at ss_cold.
-* xcx keeps the supply ripple out of the tails.
+* xcx filters the share's supply ripple; the ripple that the mirror passes is held by xcnb above.
 xrx1 vdd nx vss rppd w=0.5u l=41u ; about 21.5 kohm
 xrx2 nx nbias vss rppd w=0.5u l=41u ; as xrx1
 xcx nx vss cap_cmim w=36.5u l=36.5u ; 2 pF, 21 ns with the two halves

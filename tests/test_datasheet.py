@@ -124,6 +124,17 @@ def test_supply_points_read_the_model_benchs_labels(tmp_path):
     assert supply_points(read_figures(path)) == [(3.16, "a", 0.05), (31.6, "b", 0.08)]
 
 
+def test_supply_labels_follow_the_model_benchs_sweep():
+    # runs.py keeps the labels as a list of its own, so it is held to the sweep that prints them
+    from laiquad.model_bench import SUPPLY_SWEEP
+    from laiquad.runs import SUPPLY_FREQUENCIES_MHZ
+    kind, per_decade, start, stop = SUPPLY_SWEEP.split()
+    assert kind == "dec"
+    count = round(math.log10(float(stop) / float(start)) * int(per_decade)) + 1
+    frequencies = [float(start) * 10 ** (k / int(per_decade)) for k in range(count)]
+    assert tuple(f"{f / 1e6:.3g}" for f in frequencies) == SUPPLY_FREQUENCIES_MHZ
+
+
 def test_pending_keys_and_reasons(tmp_path):
     path = tmp_path / "pending"
     path.write_text("# open items\n\ndriver:spec:power   over at ff\nmodel   comes later\n")
