@@ -400,7 +400,8 @@ signoff/laiquad.toml ripple`` on that circuit (nominal devices, array extracted)
 at tt, 0.153 mV at ss_cold, 0.114 mV at ss_hot, 0.091 mV at ff_cold and 0.060 mV at ff_hot. The
 drive's R_b of 5.2 kΩ in place of 50 kΩ (commit 52409e2) passes a fifth of the buffer's
 common-mode ripple to the pair at 10 MHz, where 50 kΩ passed 0.7. With it the skewed run reads
-0.054 mV at tt and 0.087 mV at ss_cold, and every run of the ripple bench is met at all five
+0.054 mV at tt and 0.087 mV at ss_cold (clean-clone CI run of commit 97237e8, nominal devices,
+array extracted), and every run of the ripple bench is met at all five
 corners (Design failures, "The skewed ripple term, traced"). The drive's tail is still below
 saturation at rest at four corners, so S2 itself stays open, but the ripple rows no longer
 hang on it.
