@@ -2,7 +2,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/laiquad.toml
 ARRAY_CONFIG := signoff/trim_array.toml
 
-.PHONY: all venv tables test trim layout extracted signoff ci crossings running samples plots datasheet iip2 clean
+.PHONY: all venv tables test trim layout extracted signoff ci crossings running samples plots datasheet iip2 iip2_controlled clean
 
 all: test signoff
 
@@ -71,7 +71,11 @@ datasheet: venv
 
 # once, outside CI: two-tone iip2 of one mismatch sample on transistors beside the model, written to doc/iip2.md
 iip2: venv extracted
-	bash bench/iip2.sh
+	bash bench/iip2.sh sample
+
+# once, outside CI: two-tone iip2 of the controlled cases (floor, code steps, the load's mismatch alone), written to doc/iip2_controlled.md
+iip2_controlled: venv extracted
+	bash bench/iip2.sh controlled
 
 ci: tables test signoff
 	@echo "open items (signoff/pending):"

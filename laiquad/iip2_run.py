@@ -1,9 +1,14 @@
-"""Two-tone IIP2 of the mixer load on transistors, before and after the trim of one mismatch sample.
+"""Two-tone IIP2 of the mixer load on transistors, with the model's prediction beside each run.
 
-Run by signoff as a command bench from the project root (make iip2), with the model's prediction for
-the same offsets beside it.
+Run by signoff as a command bench from the project root (make iip2). The argument picks the runs:
+
+sample      mismatch sample 1 whole, at the untrimmed codes and at the codes of its trim
+controlled  nominal devices at the untrimmed codes (the floor), the same with pair A moved a known
+            code step each way (the IM2 per volt of offset), and sample 1's mismatch on the
+            transconductor, its folding sources and the IF loads alone (the residue's source)
 """
 
+import concurrent.futures
 import math
 import os
 import subprocess
@@ -25,6 +30,12 @@ ODD_WINDOW = 3.3e-6
 OUTPUTS = ["v(xload.outp)", "v(xload.outn)"]
 JOBS = int(os.environ.get("IIP2_JOBS", "2"))
 SAMPLE_SEED = 1
+# pair A's code step: about 0.45 mV a code on g1, so 7 codes move pair A about 3 mV
+STEP_CODES = 7
+# the mixer load's devices outside the quad, with the terms a mismatch sample draws on each
+LOAD_MOS = {"xsr": "pmos", "xgmr": "nmos", "xsa": "pmos", "xsb": "pmos", "xgma": "nmos", "xgmb": "nmos"}
+LOAD_RESISTORS = ["xdegr", "xdega", "xdegb", "xrlp", "xrln"]
+LOAD_CAPACITORS = ["xcifp", "xcifn"]
 MISMATCH_SECTIONS = {"mos_tt": "mos_tt_mismatch", "res_typ": "res_typ_mismatch", "cap_typ": "cap_typ_mismatch",
                      "hbt_typ": "hbt_typ_mismatch"}
 
@@ -47,7 +58,52 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
-def deck(env, codes, sign):
+def load_terms():
+    """ngspice's name of each term that a mismatch sample draws on the mixer load outside the quad."""
+    terms = {}
+    for device, kind in LOAD_MOS.items():
+        for term in trim.DRAW_TERMS:
+            terms[f"{device}_{term}"] = f"@n.xload.{device}.nsg13_lv_{kind}[{term}]"
+    for device in LOAD_RESISTORS:
+        for term in ("nsmm_rsh", "nsmm_w", "nsmm_l"):
+            terms[f"{device}_{term}"] = f"@n.xload.{device}.nr1[{term}]"
+    for device in LOAD_CAPACITORS:
+        terms[f"{device}_scale"] = f"@c.xload.{device}.c1[scale]"
+    return terms
+
+
+def readback(name):
+    """Control lines that write the load's drawn terms to name.txt, as the trim bench writes the quad's."""
+    terms = load_terms()
+    return [f"let {label} = {term}" for label, term in terms.items()] + [f"print {' '.join(terms)} > {name}.txt"]
+
+
+def load_draw(env, header):
+    """The terms that a sample's draw puts on the load, read from one operating point of the whole circuit."""
+    sampled = dict(env, header=str(header), folder=env["folder"] / "load_draw")
+    sampled["folder"].mkdir(exist_ok=True)
+    trim.run(sampled, "load_draw", readback("load_terms"), record=[])
+    return trim.read_values(sampled["folder"] / "load_terms.txt")
+
+
+def load_prelude(draw):
+    """Alters that put a sample's draw on the load of a run with nominal devices.
+
+    The typical resistor model leaves its mismatch switch off, so each resistor's switch goes on first.
+    """
+    lines = [f"alter @n.xload.{device}.nr1[sw_mman] = 1" for device in LOAD_RESISTORS]
+    lines += [f"alter {term} = {draw[label]:.12g}" for label, term in load_terms().items()]
+    return lines
+
+
+def same_load_draw(wanted, name, path):
+    read = trim.read_values(path)
+    for label, value in wanted.items():
+        if label not in read or abs(read[label] - value) > 1e-9 * abs(value) + 1e-18:
+            raise measure.MeasureError(f"{name}: the load's {label} reads {read.get(label)}, not {value}")
+
+
+def deck(env, codes, sign, prelude=()):
     """The driver with the rf variant of its load, both tones of one sign on the transconductor."""
     code_parameters = " ".join(f"code{gate}={code}" for gate, code in enumerate(codes, start=1))
     stop = SETTLE + RECORD
@@ -71,8 +127,11 @@ def deck(env, codes, sign):
         "option noopiter",
         # reltol 3e-5 holds the numerical noise of the if output near 1 uV, as in the ripple bench
         "option reltol=3e-5",
+        *prelude,
         f"save {' '.join(OUTPUTS)}",
         f"tran {SAMPLE:g} {stop:.8g} {SETTLE - 2e-9:.8g} {SAMPLE:g}",
+        # the load's terms as the run saw them
+        *readback("draw"),
         f"linearize {' '.join(OUTPUTS)}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -84,8 +143,8 @@ def deck(env, codes, sign):
 
 
 def run_all(env, cases):
-    """Each case in a folder of its own, JOBS ngspice runs at a time, one thread each."""
-    waiting = list(cases.items())
+    """Each deck in a folder of its own, JOBS ngspice runs at a time, one thread each."""
+    waiting = [(name, deck(env, *case)) for name, case in cases.items()]
     running = []
     while waiting or running:
         while waiting and len(running) < JOBS:
@@ -117,8 +176,11 @@ def lo_average(times, values, period):
     return times[count:], (total[count:] - total[:-count]) / count
 
 
-def tone(times, values, frequency, window):
-    """Amplitude at a frequency over the last window of the record, by the Fourier integral."""
+def phasor(times, values, frequency, window):
+    """Complex amplitude at a frequency over the last window of the record, by the Fourier integral.
+
+    The phase counts from t = 0, where both tones start, so runs of one deck's timing compare.
+    """
     times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
     start = times[-1] - window
     # the linearized record may stop a fraction of a sample short of the stop time
@@ -128,7 +190,12 @@ def tone(times, values, frequency, window):
     t = np.concatenate([[start], times[inside]])
     v = np.concatenate([[np.interp(start, times, values)], values[inside]])
     phase = np.exp(-2j * math.pi * frequency * t)
-    return float(2 * abs(np.trapezoid(v * phase, t)) / window)
+    return complex(2 * np.trapezoid(v * phase, t) / window)
+
+
+def tone(times, values, frequency, window):
+    """Amplitude at a frequency over the last window of the record."""
+    return abs(phasor(times, values, frequency, window))
 
 
 def available_dbm(amplitude):
@@ -148,7 +215,11 @@ def read_if(env, name):
 
 
 def measured(env, state):
-    """IM2 from the even part of the two signs, the tones and IM3 from the odd part."""
+    """IM2 from the even part of the two signs, the tones and IM3 from the odd part.
+
+    The spectrum holds the even part's amplitude at each multiple of the IM2 frequency, and im2 its
+    phasor at the IM2 itself.
+    """
     times, plus = read_if(env, f"{state}_plus")
     other, minus = read_if(env, f"{state}_minus")
     if len(times) != len(other) or np.max(np.abs(times - other)) > 1e-3 * SAMPLE:
@@ -157,45 +228,135 @@ def measured(env, state):
     _, odd = lo_average(times, (plus - minus) / 2, model_bench.LO_PERIOD)
     spectrum = [tone(centres, even, k * IM2, RECORD) for k in range(1, 11)]
     tones = {frequency: tone(centres, odd, frequency, ODD_WINDOW) for frequency in (9.7e6, 10e6, 10.3e6, 10.6e6)}
-    return spectrum, tones
+    return spectrum, tones, phasor(centres, even, IM2, RECORD)
 
 
-def main():
-    env = trim.environment()
+def cases_of(states, signs=((1, "plus"), (-1, "minus"))):
+    """Two decks a state, the tones in one sign and then in the other."""
+    return {f"{state}_{label}": (codes, sign, prelude) for state, (codes, prelude) in states.items() for sign, label in signs}
+
+
+def report(env, state, offsets, parameters):
+    """The state's readings, its IIP2 and the model's IIP2 and IM2 for the same offsets in operation.
+
+    Returns the IM2 phasor (V) and the model's IM2 (V) at the measured fundamental.
+    """
+    spectrum, tones, im2 = measured(env, state)
+    for pair, label in enumerate("ab"):
+        print(f"voff_running_{state}_{label}_mv = {offsets[pair] * 1e3:.5g}")
+    print(f"fundamental_{state}_mv = {tones[10e6] * 1e3:.5g}")
+    print(f"second_tone_{state}_mv = {tones[10.3e6] * 1e3:.5g}")
+    print(f"im3_{state}_dbc = {20 * math.log10(max(tones[9.7e6], tones[10.6e6]) / tones[10e6]):.4g}")
+    for k, level in enumerate(spectrum, start=1):
+        print(f"even_{state}_{k * 300}khz_uv = {level * 1e6:.4g}")
+    print(f"im2_{state}_re_uv = {im2.real * 1e6:.4g}")
+    print(f"im2_{state}_im_uv = {im2.imag * 1e6:.4g}")
+    iip2 = iip2_from_spectrum(tones[10e6], spectrum[0], AMPLITUDE)
+    predicted = model.iip2_dbm(*offsets, parameters)
+    # the model's IM2 phasor, scaled to the measured fundamental as the intercept is a ratio
+    fundamental, parts = model.mixer_terms(*offsets, parameters)
+    model_im2 = sum(parts.values()) * AMPLITUDE * tones[10e6] / fundamental
+    print(f"iip2_{state}_dbm = {iip2:.4g}")
+    print(f"model_iip2_{state}_dbm = {predicted:.4g}")
+    print(f"model_im2_{state}_uv = {abs(model_im2) * 1e6:.4g}")
+    return im2, model_im2
+
+
+def sample_header(env):
     header = env["folder"] / "sample_header.spice"
     header.write_text(mismatch_header(open(env["header"]).read(), SAMPLE_SEED))
-    env["header"] = str(header)
+    return header
+
+
+def sample(env):
+    """Mismatch sample 1 whole, at the untrimmed codes and at the codes of its trim on the offset in operation."""
+    env["header"] = str(sample_header(env))
     result = trim.trim_sample(env, [])
     codes = {"before": [model.UNTRIMMED] * 4, "after": [int(code) for code in result["codes"]]}
     offsets = {"before": np.asarray(result["before"], dtype=float), "after": np.asarray(result["after"], dtype=float)}
 
     parameters = model_bench.mixer_parameters(env, model_bench.running_record(env))
 
-    cases = {}
-    for sign, label in ((1, "plus"), (-1, "minus")):
-        for state in ("before", "after"):
-            cases[f"{state}_{label}"] = deck(env, codes[state], sign)
-    run_all(env, cases)
+    run_all(env, cases_of({state: (codes[state], ()) for state in ("before", "after")}))
 
     print(f"tone_dbm = {available_dbm(AMPLITUDE):.4g}")
     for gate, code in enumerate(codes["after"], start=1):
         print(f"code{gate} = {code}")
     for state in ("before", "after"):
-        spectrum, tones = measured(env, state)
-        for pair, label in enumerate("ab"):
-            print(f"voff_running_{state}_{label}_mv = {offsets[state][pair] * 1e3:.5g}")
-        print(f"fundamental_{state}_mv = {tones[10e6] * 1e3:.5g}")
-        print(f"second_tone_{state}_mv = {tones[10.3e6] * 1e3:.5g}")
-        print(f"im3_{state}_dbc = {20 * math.log10(max(tones[9.7e6], tones[10.6e6]) / tones[10e6]):.4g}")
-        for k, level in enumerate(spectrum, start=1):
-            print(f"even_{state}_{k * 300}khz_uv = {level * 1e6:.4g}")
-        print(f"iip2_{state}_dbm = {iip2_from_spectrum(tones[10e6], spectrum[0], AMPLITUDE):.4g}")
-        print(f"model_iip2_{state}_dbm = {model.iip2_dbm(*offsets[state], parameters):.4g}")
+        report(env, state, offsets[state], parameters)
+
+
+def operation(env, name, codes_of_cases, prelude=()):
+    """Offsets in operation at each case's codes, in a folder of its own.
+
+    The trim on the sample gives the settled running state and the running sensitivity at the
+    untrimmed codes; its codes are not used. Each other case runs from that state.
+    """
+    own = dict(env, folder=env["folder"] / name)
+    own["folder"].mkdir(exist_ok=True)
+    result = trim.trim_sample(own, prelude)
+    found = {}
+    for case, codes in codes_of_cases.items():
+        if codes == [model.UNTRIMMED] * 4:
+            found[case] = np.asarray(result["before"], dtype=float)
+            continue
+        run = trim.running(own, f"case_{case}", codes, result["start"], result["start_static"],
+                           prelude=prelude, record=result["record"])
+        found[case] = trim.offsets(result["sensitivity"], run["current"])
+    trim.same_draw(result["record"])
+    return found
+
+
+def controlled(env):
+    """Nominal devices at the untrimmed codes and with pair A stepped each way, and sample 1's mismatch on the load alone."""
+    draw = load_draw(env, sample_header(env))
+    prelude = load_prelude(draw)
+    untrimmed = [model.UNTRIMMED] * 4
+    codes = {"floor": untrimmed,
+             "step_up": [model.UNTRIMMED + STEP_CODES] + untrimmed[1:],
+             "step_down": [model.UNTRIMMED - STEP_CODES] + untrimmed[1:],
+             "load": untrimmed}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        nominal = pool.submit(operation, env, "nominal", {case: codes[case] for case in ("floor", "step_up", "step_down")})
+        loaded = pool.submit(operation, env, "load", {"load": codes["load"]}, prelude)
+        parameters = pool.submit(lambda: model_bench.mixer_parameters(env, model_bench.running_record(env)))
+        offsets = {**nominal.result(), **loaded.result()}
+        parameters = parameters.result()
+
+    states = {case: (codes[case], prelude if case == "load" else ()) for case in codes}
+    run_all(env, cases_of(states))
+    for label in ("plus", "minus"):
+        same_load_draw(draw, f"load_{label}", env["folder"] / f"load_{label}" / "draw.txt")
+
+    print(f"tone_dbm = {available_dbm(AMPLITUDE):.4g}")
+    print(f"step_codes = {STEP_CODES}")
+    im2, model_im2 = {}, {}
+    for case in codes:
+        im2[case], model_im2[case] = report(env, case, offsets[case], parameters)
+    moved = (offsets["step_up"][0] - offsets["step_down"][0]) * 1e3
+    slope = (im2["step_up"] - im2["step_down"]) / moved
+    print(f"im2_slope_uv_per_mv = {abs(slope) * 1e6:.4g}")
+    print(f"im2_slope_re_uv_per_mv = {slope.real * 1e6:.4g}")
+    print(f"im2_slope_im_uv_per_mv = {slope.imag * 1e6:.4g}")
+    print(f"model_im2_slope_uv_per_mv = {abs(model_im2['step_up'] - model_im2['step_down']) / abs(moved) * 1e6:.4g}")
+    # the floor's IM2 taken from each step's shows whether the IM2 follows the offset in a line
+    for case in ("step_up", "step_down"):
+        print(f"im2_{case}_less_floor_uv = {abs(im2[case] - im2['floor']) * 1e6:.4g}")
+    print(f"im2_load_less_floor_uv = {abs(im2['load'] - im2['floor']) * 1e6:.4g}")
+
+
+MODES = {"sample": sample, "controlled": controlled}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in MODES:
+        raise measure.MeasureError(f"give one of {', '.join(MODES)}")
+    MODES[arguments[0]](trim.environment())
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (model_bench.ModelError, trim.TrimError, measure.MeasureError, ValueError, np.linalg.LinAlgError) as error:
         print(f"iip2 run failed: {error}", file=sys.stderr)
         sys.exit(1)
