@@ -55,6 +55,10 @@ TEXT
     fi
     echo "The results below were written by \`make iip2$( [ "$mode" = controlled ] && echo _controlled)\` on commit $(git rev-parse --short HEAD),"
     echo "which runs \`signoff sim $config iip2 -j 2\` with IIP2_JOBS=$jobs and keeps what it printed."
+    if [ -n "${IIP2_REUSE:-}" ]; then
+        echo "The two-tone records were not run again: each was copied from $IIP2_REUSE, after the run checked"
+        echo "that the deck there and every file it includes are the same as its own (lines reused_... below)."
+    fi
     echo
     if [ -f "$out/iip2/spec/table.md" ]; then
         cat "$out/iip2/spec/table.md"

@@ -9,17 +9,21 @@ controlled  nominal devices at the untrimmed codes (the floor), the same with pa
 """
 
 import concurrent.futures
+import copy
+import hashlib
 import math
 import os
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 # signoff runs the benches side by side on one core each, so blas is held to one thread before numpy loads
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
-from laiquad import measure, model, model_bench, trim
+from laiquad import draws, measure, model, model_bench, trim
 
 AMPLITUDE = 0.2
 SETTLE = 0.5e-6
@@ -29,81 +33,14 @@ SAMPLE = 10e-12
 ODD_WINDOW = 3.3e-6
 OUTPUTS = ["v(xload.outp)", "v(xload.outn)"]
 JOBS = int(os.environ.get("IIP2_JOBS", "2"))
+# a finished run of the same decks, whose records stand in for new runs (make iip2_controlled IIP2_REUSE=...)
+REUSE = os.environ.get("IIP2_REUSE", "")
 SAMPLE_SEED = 1
 # pair A's code step: about 0.45 mV a code on g1, so 7 codes move pair A about 3 mV
 STEP_CODES = 7
-# the mixer load's devices outside the quad, with the terms a mismatch sample draws on each
-LOAD_MOS = {"xsr": "pmos", "xgmr": "nmos", "xsa": "pmos", "xsb": "pmos", "xgma": "nmos", "xgmb": "nmos"}
-LOAD_RESISTORS = ["xdegr", "xdega", "xdegb", "xrlp", "xrln"]
-LOAD_CAPACITORS = ["xcifp", "xcifn"]
-MISMATCH_SECTIONS = {"mos_tt": "mos_tt_mismatch", "res_typ": "res_typ_mismatch", "cap_typ": "cap_typ_mismatch",
-                     "hbt_typ": "hbt_typ_mismatch"}
 
 
-def mismatch_header(text, seed):
-    """The typical header with the kit's mismatch sections and the seed of one sample, as signoff draws sample n with seed n."""
-    lines, switched = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == ".lib" and words[2] in MISMATCH_SECTIONS:
-            line = f".lib {words[1]} {MISMATCH_SECTIONS[words[2]]}"
-            switched += 1
-        elif words and words[0] == ".option":
-            if not any(word.startswith("seed=") for word in words):
-                raise measure.MeasureError("the header sets no seed")
-            line = " ".join(f"seed={seed}" if word.startswith("seed=") else word for word in words)
-        lines.append(line)
-    if switched < 3:
-        raise measure.MeasureError("the header is not the typical corner's")
-    return "\n".join(lines) + "\n"
-
-
-def load_terms():
-    """ngspice's name of each term that a mismatch sample draws on the mixer load outside the quad."""
-    terms = {}
-    for device, kind in LOAD_MOS.items():
-        for term in trim.DRAW_TERMS:
-            terms[f"{device}_{term}"] = f"@n.xload.{device}.nsg13_lv_{kind}[{term}]"
-    for device in LOAD_RESISTORS:
-        for term in ("nsmm_rsh", "nsmm_w", "nsmm_l"):
-            terms[f"{device}_{term}"] = f"@n.xload.{device}.nr1[{term}]"
-    for device in LOAD_CAPACITORS:
-        terms[f"{device}_scale"] = f"@c.xload.{device}.c1[scale]"
-    return terms
-
-
-def readback(name):
-    """Control lines that write the load's drawn terms to name.txt, as the trim bench writes the quad's."""
-    terms = load_terms()
-    return [f"let {label} = {term}" for label, term in terms.items()] + [f"print {' '.join(terms)} > {name}.txt"]
-
-
-def load_draw(env, header):
-    """The terms that a sample's draw puts on the load, read from one operating point of the whole circuit."""
-    sampled = dict(env, header=str(header), folder=env["folder"] / "load_draw")
-    sampled["folder"].mkdir(exist_ok=True)
-    trim.run(sampled, "load_draw", readback("load_terms"), record=[])
-    return trim.read_values(sampled["folder"] / "load_terms.txt")
-
-
-def load_prelude(draw):
-    """Alters that put a sample's draw on the load of a run with nominal devices.
-
-    The typical resistor model leaves its mismatch switch off, so each resistor's switch goes on first.
-    """
-    lines = [f"alter @n.xload.{device}.nr1[sw_mman] = 1" for device in LOAD_RESISTORS]
-    lines += [f"alter {term} = {draw[label]:.12g}" for label, term in load_terms().items()]
-    return lines
-
-
-def same_load_draw(wanted, name, path):
-    read = trim.read_values(path)
-    for label, value in wanted.items():
-        if label not in read or abs(read[label] - value) > 1e-9 * abs(value) + 1e-18:
-            raise measure.MeasureError(f"{name}: the load's {label} reads {read.get(label)}, not {value}")
-
-
-def deck(env, codes, sign, prelude=()):
+def deck(env, codes, sign, prelude=(), terms=None):
     """The driver with the rf variant of its load, both tones of one sign on the transconductor."""
     code_parameters = " ".join(f"code{gate}={code}" for gate, code in enumerate(codes, start=1))
     stop = SETTLE + RECORD
@@ -131,7 +68,7 @@ def deck(env, codes, sign, prelude=()):
         f"save {' '.join(OUTPUTS)}",
         f"tran {SAMPLE:g} {stop:.8g} {SETTLE - 2e-9:.8g} {SAMPLE:g}",
         # the load's terms as the run saw them
-        *readback("draw"),
+        *draws.readback("draw", terms),
         f"linearize {' '.join(OUTPUTS)}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -140,6 +77,32 @@ def deck(env, codes, sign, prelude=()):
         ".end",
         "",
     ])
+
+
+def signature(text):
+    """The deck with each included file replaced by a hash of what it holds, so that decks run from other folders compare."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == ".include":
+            line = ".include " + hashlib.sha256(Path(words[1]).read_bytes()).hexdigest()
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def reused(env, name, text):
+    """The records of a deck copied from the run named by IIP2_REUSE, where that run held the same deck and files."""
+    if not REUSE:
+        return False
+    earlier = Path(REUSE) / name
+    if not (earlier / "if.txt").is_file() or signature((earlier / "iip2.sp").read_text()) != signature(text):
+        raise measure.MeasureError(f"{earlier} does not hold a finished run of the deck {name}")
+    folder = env["folder"] / name
+    for record in ("if.txt", "draw.txt", "iip2.log"):
+        shutil.copyfile(earlier / record, folder / record)
+    (folder / "reused.txt").write_text(f"records copied from {earlier}, whose deck and included files are the same\n")
+    print(f"reused_{name} = 1")
+    return True
 
 
 def run_all(env, cases):
@@ -152,8 +115,12 @@ def run_all(env, cases):
             folder = env["folder"] / name
             folder.mkdir(exist_ok=True)
             (folder / "iip2.sp").write_text(text)
+            if reused(env, name, text):
+                continue
             log = open(folder / "iip2.log", "w")
             running.append((name, log, subprocess.Popen(["ngspice", "-b", "iip2.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+        if not running:
+            continue
         name, log, process = running.pop(0)
         process.wait()
         log.close()
@@ -232,8 +199,11 @@ def measured(env, state):
 
 
 def cases_of(states, signs=((1, "plus"), (-1, "minus"))):
-    """Two decks a state, the tones in one sign and then in the other."""
-    return {f"{state}_{label}": (codes, sign, prelude) for state, (codes, prelude) in states.items() for sign, label in signs}
+    """Two decks a state, the tones in one sign and then in the other.
+
+    A state holds its codes and prelude, and may add the drawn terms its runs read back.
+    """
+    return {f"{state}_{label}": (state_of[0], sign, *state_of[1:]) for state, state_of in states.items() for sign, label in signs}
 
 
 def report(env, state, offsets, parameters):
@@ -252,9 +222,9 @@ def report(env, state, offsets, parameters):
     print(f"im2_{state}_re_uv = {im2.real * 1e6:.4g}")
     print(f"im2_{state}_im_uv = {im2.imag * 1e6:.4g}")
     iip2 = iip2_from_spectrum(tones[10e6], spectrum[0], AMPLITUDE)
-    predicted = model.iip2_dbm(*offsets, parameters)
+    predicted = model.sample_iip2_dbm(*offsets, parameters)
     # the model's IM2 phasor, scaled to the measured fundamental as the intercept is a ratio
-    fundamental, parts = model.mixer_terms(*offsets, parameters)
+    fundamental, parts = model.sample_terms(*offsets, parameters)
     model_im2 = sum(parts.values()) * AMPLITUDE * tones[10e6] / fundamental
     print(f"iip2_{state}_dbm = {iip2:.4g}")
     print(f"model_iip2_{state}_dbm = {predicted:.4g}")
@@ -264,25 +234,43 @@ def report(env, state, offsets, parameters):
 
 def sample_header(env):
     header = env["folder"] / "sample_header.spice"
-    header.write_text(mismatch_header(open(env["header"]).read(), SAMPLE_SEED))
+    header.write_text(draws.mismatch_header(open(env["header"]).read(), SAMPLE_SEED))
     return header
 
 
 def sample(env):
-    """Mismatch sample 1 whole, at the untrimmed codes and at the codes of its trim on the offset in operation."""
-    env["header"] = str(sample_header(env))
-    result = trim.trim_sample(env, [])
-    codes = {"before": [model.UNTRIMMED] * 4, "after": [int(code) for code in result["codes"]]}
-    offsets = {"before": np.asarray(result["before"], dtype=float), "after": np.asarray(result["after"], dtype=float)}
+    """Mismatch sample 1 whole: untrimmed, on the trim on its offsets in operation, and on the trim on its IM2.
 
+    The model's parameters come from the corner's nominal devices, with the sample's own draw on the
+    IF loads, and the trim on the IM2 aims both pairs' offsets in operation where the model's IM2 of
+    that sample vanishes.
+    """
+    header = sample_header(env)
+    sampled = dict(env, header=str(header))
+    draw = draws.load_draw(env, header)
     parameters = model_bench.mixer_parameters(env, model_bench.running_record(env))
+    parameters.load_mismatch = model_bench.load_mismatch(env, draw, parameters)
 
-    run_all(env, cases_of({state: (codes[state], ()) for state in ("before", "after")}))
+    result = trim.trim_sample(sampled, [])
+    target = model.im2_target(parameters)
+    im2_trim = trim.retrim(sampled, result, target, name="im2")
+    for pair, label in enumerate("ab"):
+        print(f"im2_target_{label}_mv = {target[pair] * 1e3:.5g}")
+    codes = {"before": [model.UNTRIMMED] * 4, "after": [int(code) for code in result["codes"]],
+             "after_im2": [int(code) for code in im2_trim["codes"]]}
+    offsets = {"before": np.asarray(result["before"], dtype=float), "after": np.asarray(result["after"], dtype=float),
+               "after_im2": np.asarray(im2_trim["after"], dtype=float)}
+
+    cases = cases_of({state: (codes[state], ()) for state in codes})
+    run_all(sampled, cases)
+    for name in cases:
+        draws.same_load_draw(draw, name, env["folder"] / name / "draw.txt")
 
     print(f"tone_dbm = {available_dbm(AMPLITUDE):.4g}")
-    for gate, code in enumerate(codes["after"], start=1):
-        print(f"code{gate} = {code}")
-    for state in ("before", "after"):
+    for state in ("after", "after_im2"):
+        for gate, code in enumerate(codes[state], start=1):
+            print(f"{state}_code{gate} = {code}")
+    for state in codes:
         report(env, state, offsets[state], parameters)
 
 
@@ -307,42 +295,66 @@ def operation(env, name, codes_of_cases, prelude=()):
     return found
 
 
+def trimmed(env, name, prelude):
+    """The codes and offsets in operation of the trim on the offsets, in a folder of its own."""
+    own = dict(env, folder=env["folder"] / name)
+    own["folder"].mkdir(exist_ok=True)
+    result = trim.trim_sample(own, prelude)
+    return [int(code) for code in result["codes"]], np.asarray(result["after"], dtype=float)
+
+
 def controlled(env):
-    """Nominal devices at the untrimmed codes and with pair A stepped each way, and sample 1's mismatch on the load alone."""
-    draw = load_draw(env, sample_header(env))
-    prelude = load_prelude(draw)
+    """Nominal devices at the untrimmed codes and with pair A stepped each way, sample 1's mismatch on the
+    load alone, and sample 1's mismatch on the quad alone on the codes of its trim on the offsets."""
+    header = sample_header(env)
+    draw = draws.load_draw(env, header)
+    prelude = draws.load_prelude(draw)
+    quad_draw = draws.load_draw(env, header, draws.quad_terms())
+    quad_prelude = draws.quad_prelude(quad_draw)
     untrimmed = [model.UNTRIMMED] * 4
     codes = {"floor": untrimmed,
              "step_up": [model.UNTRIMMED + STEP_CODES] + untrimmed[1:],
              "step_down": [model.UNTRIMMED - STEP_CODES] + untrimmed[1:],
              "load": untrimmed}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         nominal = pool.submit(operation, env, "nominal", {case: codes[case] for case in ("floor", "step_up", "step_down")})
         loaded = pool.submit(operation, env, "load", {"load": codes["load"]}, prelude)
+        quad = pool.submit(trimmed, env, "quad", quad_prelude)
         parameters = pool.submit(lambda: model_bench.mixer_parameters(env, model_bench.running_record(env)))
         offsets = {**nominal.result(), **loaded.result()}
+        codes["quad"], offsets["quad"] = quad.result()
         parameters = parameters.result()
+    load_parameters = copy.copy(parameters)
+    load_parameters.load_mismatch = model_bench.load_mismatch(env, draw, parameters)
 
-    states = {case: (codes[case], prelude if case == "load" else ()) for case in codes}
+    states = {case: (codes[case], ()) for case in codes}
+    states["load"] = (codes["load"], prelude)
+    states["quad"] = (codes["quad"], quad_prelude, draws.quad_terms())
     run_all(env, cases_of(states))
     for label in ("plus", "minus"):
-        same_load_draw(draw, f"load_{label}", env["folder"] / f"load_{label}" / "draw.txt")
+        draws.same_load_draw(draw, f"load_{label}", env["folder"] / f"load_{label}" / "draw.txt")
+        draws.same_load_draw(quad_draw, f"quad_{label}", env["folder"] / f"quad_{label}" / "draw.txt")
 
     print(f"tone_dbm = {available_dbm(AMPLITUDE):.4g}")
     print(f"step_codes = {STEP_CODES}")
+    for gate, code in enumerate(codes["quad"], start=1):
+        print(f"quad_code{gate} = {code}")
     im2, model_im2 = {}, {}
     for case in codes:
-        im2[case], model_im2[case] = report(env, case, offsets[case], parameters)
+        im2[case], model_im2[case] = report(env, case, offsets[case], load_parameters if case == "load" else parameters)
     moved = (offsets["step_up"][0] - offsets["step_down"][0]) * 1e3
     slope = (im2["step_up"] - im2["step_down"]) / moved
+    model_slope = (model_im2["step_up"] - model_im2["step_down"]) / moved
     print(f"im2_slope_uv_per_mv = {abs(slope) * 1e6:.4g}")
     print(f"im2_slope_re_uv_per_mv = {slope.real * 1e6:.4g}")
     print(f"im2_slope_im_uv_per_mv = {slope.imag * 1e6:.4g}")
-    print(f"model_im2_slope_uv_per_mv = {abs(model_im2['step_up'] - model_im2['step_down']) / abs(moved) * 1e6:.4g}")
+    print(f"model_im2_slope_uv_per_mv = {abs(model_slope) * 1e6:.4g}")
+    # the model's phase counts from its own reference, so only the ratio of two of its phasors compares
+    print(f"model_im2_slope_over_load = {(model_slope / model_im2['load']).real * 1e3:.4g}")
+    print(f"im2_slope_over_load = {(slope / im2['load']).real * 1e3:.4g}")
     # the floor's IM2 taken from each step's shows whether the IM2 follows the offset in a line
-    for case in ("step_up", "step_down"):
+    for case in ("step_up", "step_down", "load", "quad"):
         print(f"im2_{case}_less_floor_uv = {abs(im2[case] - im2['floor']) * 1e6:.4g}")
-    print(f"im2_load_less_floor_uv = {abs(im2['load'] - im2['floor']) * 1e6:.4g}")
 
 
 MODES = {"sample": sample, "controlled": controlled}

@@ -536,3 +536,55 @@ def iip2_dbm(offset_a, offset_b, parameters):
     """IIP2 (dBm, available power of each tone) with the pairs' offsets in operation (V, signed)."""
     fundamental, parts = mixer_terms(offset_a, offset_b, parameters)
     return intercept_dbm(fundamental, sum(parts.values()))
+
+
+# iip2 of one sample
+
+def transconductor_im2(parameters):
+    """The transconductor's drain current at the IM2 per volt squared of source amplitude, from its dc curve."""
+    drive = parameters.gate_transfer
+    return -parameters.g2 * drive[0] * np.conj(drive[1])
+
+
+def load_im2(parameters):
+    """IF IM2 of the IF loads' mismatch, per volt squared of source amplitude.
+
+    Each pair passes its tail's IM2 current whole, half to each side, so out+ less out- carries the
+    loads' difference (load_mismatch, ohm, out+ less out-) times one tail's current.
+    """
+    return transconductor_im2(parameters) * getattr(parameters, "load_mismatch", 0.0)
+
+
+def sample_terms(offset_a, offset_b, parameters):
+    """mixer_terms of one sample: the offset mechanisms and the IM2 of its IF loads' mismatch."""
+    fundamental, parts = mixer_terms(offset_a, offset_b, parameters)
+    return fundamental, dict(parts, load=load_im2(parameters))
+
+
+def sample_iip2_dbm(offset_a, offset_b, parameters):
+    """IIP2 (dBm) of one sample with the pairs' offsets in operation (V, signed)."""
+    fundamental, parts = sample_terms(offset_a, offset_b, parameters)
+    return intercept_dbm(fundamental, sum(parts.values()))
+
+
+def im2_ratio(offset_a, offset_b, parameters):
+    """One sample's IF IM2 over its IF fundamental, per volt of source amplitude."""
+    fundamental, parts = sample_terms(offset_a, offset_b, parameters)
+    return sum(parts.values()) / fundamental
+
+
+def im2_target(parameters, step=1e-3, limit=30e-3):
+    """The pairs' offsets in operation (V), least in size, at which one sample's predicted IM2 vanishes.
+
+    The IM2 is close to linear in the offsets, r0 + s_a a + s_b b with complex s. Where s_a and s_b
+    share one phase only the part of r0 in that phase can be cancelled, and the least-squares
+    solution of least size is taken.
+    """
+    r0 = im2_ratio(0.0, 0.0, parameters)
+    slopes = [(im2_ratio(*(step * unit), parameters) - im2_ratio(*(-step * unit), parameters)) / (2 * step)
+              for unit in np.eye(2)]
+    matrix = np.array([[slope.real for slope in slopes], [slope.imag for slope in slopes]])
+    target = np.linalg.lstsq(matrix, -np.array([r0.real, r0.imag]), rcond=1e-2)[0]
+    if not np.all(np.isfinite(target)) or np.max(np.abs(target)) > limit:
+        raise ValueError(f"the IM2 vanishes only at offsets {target * 1e3} mV, beyond {limit * 1e3:g} mV")
+    return target

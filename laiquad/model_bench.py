@@ -3,6 +3,7 @@
 Run by signoff as the model bench, once for each corner, from the project root.
 """
 
+import copy
 import math
 import os
 import re
@@ -16,7 +17,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np
 
-from laiquad import measure, model, trim
+from laiquad import draws, measure, model, trim
 
 ROOT = Path.cwd()
 PAIRS = ((0, 1), (2, 3))
@@ -31,6 +32,8 @@ STEP_TIME = 2e-9
 STEP_RECORD = 24e-9
 TAIL_START = 5e-9
 LO_PERIOD = 1 / model.LO_FREQUENCY
+# the mismatch sample whose own draw the iip2 figures come from, as make iip2 draws it
+IIP2_SAMPLE = 1
 BOLTZMANN = 1.380649e-23
 NUMBER = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 FAILED = re.compile(r"(?i)\berror\b|simulation interrupted|timestep too small|no such vector")
@@ -368,14 +371,6 @@ def pair_currents(drains):
     return np.array(trim.pair_currents(drains))
 
 
-def imposed_offsets(sigma, terms):
-    """delvto on xm1 and xm3 that puts each pair's one-sigma offset on it, of the same sign at the IF output."""
-    lines = []
-    for pair, device in ((0, "xload.xm1"), (1, "xload.xm3")):
-        step, shift = terms[f"{device}:delvto"]
-        value = step["sigma"] * sigma[pair] / shift[pair]
-        lines.append(f"alter @n.{device}.nsg13_lv_pmos[delvto] = {value:.9g}")
-    return lines
 
 
 # supply coupling and lo noise at rest
@@ -746,52 +741,89 @@ def mixer_parameters(env, table):
     return model.MixerParameters(gate, node, switch, capacitance, transconductance, gate_transfer, g2, load)
 
 
-# trim with an imposed offset and the iip2 it leaves
+# iip2 of one sample from its own draw
 
-def iip2(env, parameters, prelude, imposed):
-    if not hasattr(trim, "trim_sample"):
-        raise ModelError("the trim on the offset in operation (trim.trim_sample) is not built, so the iip2 before and after trim is not known")
+def load_mismatch(env, draw, parameters):
+    """The difference of the two IF loads' impedances at the IM2 (ohm, out+ less out-) with a sample's draw on the load.
+
+    The gates sit at the bottom of their swing, so every switch is on and each load sees its own
+    switches' drains as in operation.
+    """
+    on = float(parameters.gate.min())
+    lines = [f".include {ROOT / 'bench/mixer_load_rf.spice'}", "vddm vddm 0 {vdd}",
+             *(f"vg{gate} g{gate} 0 {on:.6g}" for gate in range(1, 5)),
+             f"rsp rf_p 0 {model.SOURCE_RESISTANCE / 2:g}", f"rsn rf_n 0 {model.SOURCE_RESISTANCE / 2:g}",
+             "xload g1 g2 g3 g4 vddm mixer_load",
+             "ip xload.outp 0 dc 0 ac 1", "in xload.outn 0 dc 0 ac 0"]
+    frequency = model.TONES[1] - model.TONES[0]
+    control = [*draws.load_prelude(draw), "op", *draws.readback("load_mismatch_draw"),
+               f"ac lin 1 {frequency:.8g} {frequency:.8g}", "print v(xload.outp) > load_p.txt", "destroy all",
+               "alter @ip[acmag] = 0", "alter @in[acmag] = 1",
+               f"ac lin 1 {frequency:.8g} {frequency:.8g}", "print v(xload.outn) > load_n.txt", "destroy all"]
+    simulate(env, "load_mismatch", device_deck(env, lines, control))
+    draws.same_load_draw(draw, "load_mismatch", env["folder"] / "load_mismatch_draw.txt")
+    # a current source from a node to ground draws its current out of that node
+    plus = -read_complex(env["folder"] / "load_p.txt")["v(xload.outp)"]
+    minus = -read_complex(env["folder"] / "load_n.txt")["v(xload.outn)"]
+    print(f"load_mismatch_ohm = {(plus - minus).real:.4g}")
+    print(f"load_mismatch_percent = {((plus - minus) / ((plus + minus) / 2)).real * 100:.4g}")
+    return plus - minus
+
+
+def iip2(env, parameters):
+    """IIP2 of mismatch sample 1 at this corner, untrimmed and on both trims, from the sample's own draw.
+
+    The trim bench finds the offsets in operation on transistors, and the model adds the IM2 of the
+    sample's IF load mismatch to the IM2 those offsets leave.
+    """
+    sampled = dict(env, folder=env["folder"] / "sample")
+    sampled["folder"].mkdir(exist_ok=True)
+    header = sampled["folder"] / "sample_header.spice"
+    header.write_text(draws.mismatch_header(open(env["header"]).read(), IIP2_SAMPLE))
+    sampled["header"] = str(header)
+    draw = draws.load_draw(env, header)
+    own = copy.copy(parameters)
+    own.load_mismatch = load_mismatch(env, draw, parameters)
+
     start = time.monotonic()
-    result = trim.trim_sample(env, prelude)
+    result = trim.trim_sample(sampled)
+    target = model.im2_target(own)
+    im2_trim = trim.retrim(sampled, result, target, name="im2")
     with open(env["folder"] / "run_times.txt", "a") as times:
         times.write(f"trim_sample {time.monotonic() - start:.1f} s\n")
-    for name in ("codes", "before", "after"):
-        if name not in result:
-            raise ModelError(f"the trim returned no {name}")
-    before = np.asarray(result["before"], dtype=float)
-    after = np.asarray(result["after"], dtype=float)
-    if before.shape != (2,) or after.shape != (2,) or not np.all(np.isfinite(np.concatenate([before, after]))):
-        raise ModelError("the trim's offsets in operation are not two finite values each")
-    # the static offset the trim finds before it trims shows that the alters took effect
-    static = np.asarray(result.get("before_static", [np.nan, np.nan]), dtype=float)
-    for pair, label in enumerate("ab"):
-        print(f"imposed_static_{label}_mv = {static[pair] * 1e3:.5g}")
-    if not np.allclose(static, imposed, rtol=0.2):
-        raise ModelError(f"the imposed offsets {imposed * 1e3} mV read {static * 1e3} mV before the trim")
-    for gate, code in enumerate(result["codes"], start=1):
+
+    states = {"before": result["before"], "after": result["after"], "after_im2": im2_trim["after"]}
+    for gate, (code, code_im2) in enumerate(zip(result["codes"], im2_trim["codes"]), start=1):
         print(f"trim_code{gate} = {code}")
+        print(f"im2_trim_code{gate} = {code_im2}")
     for pair, label in enumerate("ab"):
-        print(f"voff_running_before_{label}_mv = {before[pair] * 1e3:.5g}")
-        print(f"voff_running_after_{label}_mv = {after[pair] * 1e3:.5g}")
-    before_dbm = model.iip2_dbm(*before, parameters)
-    after_dbm = model.iip2_dbm(*after, parameters)
-    for state, offsets in (("before", before), ("after", after)):
-        for mechanism, level in model.mechanism_iip2_dbm(*offsets, parameters).items():
+        print(f"im2_target_{label}_mv = {target[pair] * 1e3:.5g}")
+        for state, offsets in states.items():
+            print(f"voff_running_{state}_{label}_mv = {offsets[pair] * 1e3:.5g}")
+    levels = {}
+    for state, offsets in states.items():
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.shape != (2,) or not np.all(np.isfinite(offsets)):
+            raise ModelError(f"the trim's offsets in operation {state} are not two finite values")
+        for mechanism, level in model.mechanism_iip2_dbm(*offsets, own).items():
             print(f"iip2_{state}_{mechanism}_dbm = {level:.4g}")
-    print(f"iip2_before_dbm = {before_dbm:.4g}")
-    print(f"iip2_after_dbm = {after_dbm:.4g}")
-    print(f"iip2_gain_db = {after_dbm - before_dbm:.4g}")
+        levels[state] = model.sample_iip2_dbm(*offsets, own)
+        print(f"iip2_{state}_dbm = {levels[state]:.4g}")
+    fundamental, parts = model.sample_terms(0.0, 0.0, own)
+    print(f"iip2_load_dbm = {model.intercept_dbm(fundamental, parts['load']):.4g}")
+    print(f"iip2_offset_trim_gain_db = {levels['after'] - levels['before']:.4g}")
+    print(f"iip2_gain_db = {levels['after_im2'] - levels['before']:.4g}")
 
 
 def main():
     env = trim.environment()
     law_check(env)
-    sigma, terms = mismatch(env)
+    mismatch(env)
     flat = supply(env)
     resistor_noise(env)
     noise(env, flat)
     parameters = mixer_parameters(env, flat)
-    iip2(env, parameters, imposed_offsets(sigma, terms), sigma)
+    iip2(env, parameters)
 
 
 if __name__ == "__main__":

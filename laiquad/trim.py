@@ -394,11 +394,11 @@ def worse(pair):
     return float(np.max(np.abs(pair)))
 
 
-def closest(measured, matrix):
-    """The measured case whose worse pair is nearest balance."""
+def closest(measured, matrix, target=(0.0, 0.0)):
+    """The measured case whose worse pair is nearest its target."""
     if not measured:
         raise TrimError("no codes were applied")
-    return min(measured, key=lambda case: worse(offsets(matrix, case["current"])))
+    return min(measured, key=lambda case: worse(offsets(matrix, case["current"]) - np.asarray(target, dtype=float)))
 
 
 def same_draw(record):
@@ -418,16 +418,39 @@ def same_draw(record):
     return len(record)
 
 
-def trim_sample(env, prelude=()):
-    """Characterise, measure with the lo running, search, apply and search again, on one sample."""
+def search(env, gates_model, matrix, before, start, start_static, target, prelude, record, name="apply"):
+    """Apply codes until both pairs' offsets in operation sit on target (volts), and the case nearest it.
+
+    The sensitivity at the untrimmed codes serves every search.
+    """
+
+    def predicted(codes):
+        return pair_differences([gates_model[k][codes[k]] for k in range(4)])
+
+    target = np.asarray(target, dtype=float)
+    codes = [model.UNTRIMMED] * 4
+    applied = []
+    aim = predicted(codes) - before + target
+    for attempt in range(APPLIES):
+        codes = model.search_codes_near(gates_model, aim, matrix)
+        if any(codes == case["codes"] for case in applied):
+            break
+        applied.append(running(env, f"{name}_{attempt}", codes, start, start_static, prelude=prelude, record=record))
+        aim = predicted(codes) - offsets(matrix, applied[-1]["current"]) + target
+    return closest(applied, matrix, target), applied
+
+
+def trim_sample(env, prelude=(), target=(0.0, 0.0)):
+    """Characterise, measure with the lo running, search, apply and search again, on one sample.
+
+    The search puts both pairs' offsets in operation on target, which is zero for the trim on the
+    offsets. The result keeps what retrim needs to search again for another target.
+    """
     record = []
     prelude = list(prelude)
     vdd = env["vdd"]
     generators, balance, untrimmed, probes = characterise(env, prelude, record)
     gates_model = np.array([vdd - generator.vsg(model.CODES) for generator in generators])
-
-    def predicted(codes):
-        return pair_differences([gates_model[k][codes[k]] for k in range(4)])
 
     start, start_static = settle(env, prelude, record)
     codes = [model.UNTRIMMED] * 4
@@ -439,17 +462,7 @@ def trim_sample(env, prelude=()):
         running(env, "running_b", step_b, start, start_static, probes["running_b"], prelude=prelude, record=record),
     )
     before = offsets(matrix, base["current"])
-
-    # the sensitivity at the untrimmed codes serves every search
-    applied = []
-    aim = predicted(codes) - before
-    for attempt in range(APPLIES):
-        codes = model.search_codes_near(gates_model, aim, matrix)
-        if any(codes == case["codes"] for case in applied):
-            break
-        applied.append(running(env, f"apply_{attempt}", codes, start, start_static, prelude=prelude, record=record))
-        aim = predicted(codes) - offsets(matrix, applied[-1]["current"])
-    best = closest(applied, matrix)
+    best, applied = search(env, gates_model, matrix, before, start, start_static, target, prelude, record)
 
     return {
         "codes": best["codes"],
@@ -463,8 +476,17 @@ def trim_sample(env, prelude=()):
         "draw_runs": same_draw(record),
         "start": start,
         "start_static": start_static,
+        "gates_model": gates_model,
         "record": record,
     }
+
+
+def retrim(env, result, target, prelude=(), name="retrim"):
+    """The search of a trimmed sample once more, for another target, from its characterisation and running state."""
+    best, _ = search(env, result["gates_model"], result["sensitivity"], result["before"], result["start"],
+                     result["start_static"], target, list(prelude), result["record"], name)
+    same_draw(result["record"])
+    return {"codes": best["codes"], "after": offsets(result["sensitivity"], best["current"])}
 
 
 def long_record(env, result, prelude=()):

@@ -342,7 +342,7 @@ def test_mixer_parameters_refuse_a_coarse_period():
 
 # two-tone run on transistors
 
-from laiquad import iip2_run, model_bench  # noqa: E402
+from laiquad import draws, iip2_run, model_bench  # noqa: E402
 
 TYPICAL_HEADER = """* tt
 .lib /pdk/cornerMOSlv.lib mos_tt
@@ -357,17 +357,32 @@ TYPICAL_HEADER = """* tt
 
 
 def test_mismatch_header_of_one_sample():
-    header = iip2_run.mismatch_header(TYPICAL_HEADER, 7)
+    header = draws.mismatch_header(TYPICAL_HEADER, 7)
     assert ".lib /pdk/cornerMOSlv.lib mos_tt_mismatch" in header
     assert ".lib /pdk/cornerRES.lib res_typ_mismatch" in header
     assert ".lib /pdk/cornerDIO.lib dio_tt\n" in header
     assert ".option seed=7 method=gear reltol=1e-4" in header
 
 
-@pytest.mark.parametrize("header", [TYPICAL_HEADER.replace("seed=1 ", ""), TYPICAL_HEADER.replace("_tt", "_ss").replace("_typ", "_wcs")])
-def test_mismatch_header_refuses_another_corner_or_no_seed(header):
-    with pytest.raises(iip2_run.measure.MeasureError):
-        iip2_run.mismatch_header(header, 7)
+def test_mismatch_header_of_a_slow_corner():
+    header = draws.mismatch_header(TYPICAL_HEADER.replace("_tt", "_ss").replace("_typ", "_wcs"), 3)
+    assert ".lib /pdk/cornerMOSlv.lib mos_ss_mismatch" in header
+    assert ".lib /pdk/cornerCAP.lib cap_wcs_mismatch" in header
+    assert ".lib /pdk/cornerDIO.lib dio_ss\n" in header
+
+
+@pytest.mark.parametrize("header", [TYPICAL_HEADER.replace("seed=1 ", ""), TYPICAL_HEADER.replace("_tt", "_nokit").replace("_typ", "_nokit")])
+def test_mismatch_header_refuses_no_seed_or_unknown_sections(header):
+    with pytest.raises(draws.measure.MeasureError):
+        draws.mismatch_header(header, 7)
+
+
+def test_load_prelude_sets_every_drawn_term():
+    draw = {label: 1.5 + index for index, label in enumerate(draws.load_terms())}
+    lines = draws.load_prelude(draw)
+    assert sum(line.endswith("[sw_mman] = 1") for line in lines) == len(draws.LOAD_RESISTORS)
+    assert len(lines) == len(draws.LOAD_RESISTORS) + len(draw)
+    assert f"alter @n.xload.xgma.nsg13_lv_nmos[delvto] = {draw['xgma_delvto']}" in lines
 
 
 def test_lo_average_removes_the_lo():
@@ -447,11 +462,6 @@ def test_mismatch_steps_move_one_sigma():
     assert "alter @n.xdut.xbias.xlh1.nr1[nsmm_w] = 0" in by_name["xdut.xbias.xlh1:rsh"]["apply"]
 
 
-def test_imposed_offsets_scale_the_delvto_step():
-    terms = {"xload.xm1:delvto": ({"sigma": 0.6e-3}, np.array([-0.5e-3, 0.05e-3])),
-             "xload.xm3:delvto": ({"sigma": 0.6e-3}, np.array([0.05e-3, 0.4e-3]))}
-    lines = model_bench.imposed_offsets(np.array([4e-3, 2e-3]), terms)
-    assert lines == ["alter @n.xload.xm1.nsg13_lv_pmos[delvto] = -0.0048", "alter @n.xload.xm3.nsg13_lv_pmos[delvto] = 0.003"]
 
 
 def test_read_complex_of_ngspice_prints(tmp_path):

@@ -280,6 +280,13 @@ def test_closest_case_in_both_orders():
     assert trim.closest([far, near], SENSITIVITY)["codes"] == [1, 2, 3, 4]
 
 
+def test_closest_case_to_a_target():
+    near = {"codes": [1, 2, 3, 4], "current": SENSITIVITY @ [0.05e-3, -0.02e-3]}
+    aimed = {"codes": [5, 6, 7, 8], "current": SENSITIVITY @ [-4.1e-3, 3.9e-3]}
+    assert trim.closest([near, aimed], SENSITIVITY, [-4e-3, 4e-3])["codes"] == [5, 6, 7, 8]
+    assert trim.closest([aimed, near], SENSITIVITY)["codes"] == [1, 2, 3, 4]
+
+
 def test_closest_needs_a_case():
     with pytest.raises(trim.TrimError):
         trim.closest([], SENSITIVITY)
