@@ -408,10 +408,17 @@ class MixerParameters:
     pair's common source, sampled evenly from t = 0. transconductance holds the transconductor's
     drain current per volt of differential source amplitude at each tone, gate_transfer its gate
     voltage per volt of that amplitude, g2 the (1/2) d2I/dV2 of its dc curve, load the IF load impedance at
-    the IM2 and at the first IF tone.
+    the IM2 and at the first IF tone. capacitance is node A's with the drains held at ac ground, as the
+    model holds them.
+
+    response holds, over the same period, the change of node A and of node B per volt of offset on g1.
+    Without it the nodes stay put when a gate moves, which overstates the IM2 an offset leaves several
+    times over. gm_slope (1/V) and g2_slope (A/V3) are how the transconductor's gm, relative, and g2
+    change with its drain voltage, which is node A.
     """
 
-    def __init__(self, gate, node, switch, capacitance, transconductance, gate_transfer, g2, load):
+    def __init__(self, gate, node, switch, capacitance, transconductance, gate_transfer, g2, load,
+                 response=None, gm_slope=0.0, g2_slope=0.0):
         self.gate = np.asarray(gate, dtype=float)
         self.node = np.asarray(node, dtype=float)
         if self.gate.shape != self.node.shape or self.gate.ndim != 1 or len(self.gate) < 4 * HARMONICS + 1:
@@ -426,6 +433,13 @@ class MixerParameters:
         self.load = np.asarray(load, dtype=complex)
         if self.transconductance.shape != (2,) or self.gate_transfer.shape != (2,) or self.load.shape != (2,):
             raise ValueError("transconductor and load figures come one a tone")
+        if response is None:
+            response = np.zeros((2, len(self.gate)))
+        self.response = np.asarray(response, dtype=float)
+        if self.response.shape != (2, len(self.gate)) or not np.all(np.isfinite(self.response)):
+            raise ValueError("node response needs both nodes over the gate's period")
+        self.gm_slope = gm_slope
+        self.g2_slope = g2_slope
 
 
 def harmonics_of(samples, count=HARMONICS):
@@ -467,24 +481,26 @@ def if_fundamental(difference, envelope):
 def pair_terms(gate_first, gate_second, node, parameters, sign):
     """A pair's IF current at the first tone and its IM2, per volt of source amplitude per tone.
 
-    The tail current of the pair carries -sign times the transconductor's current. The IM2 holds
-    the transconductor's low-frequency product leaking through the pair (tail), the switches' own
-    second-order currents at node A and in the pair (switch).
+    The tail current of the pair carries -sign times the transconductor's current, whose gm and g2
+    follow node A over the period. The IM2 holds the transconductor's low-frequency product leaking
+    through the pair (tail), the switches' own second-order currents at node A and in the pair (switch).
     """
     switch = parameters.switch
     conductance = [switch.at(switch.conductance, node, gate) for gate in (gate_first, gate_second)]
     curvature = [switch.at(switch.curvature, node, gate) for gate in (gate_first, gate_second)]
     total = conductance[0] + conductance[1]
     difference = conductance[0] - conductance[1]
+    # the swing counts from the balanced node's mean, where g2 was taken
+    swing = node - np.mean(parameters.node)
     omegas = [2 * math.pi * tone for tone in TONES]
-    envelopes = [node_envelope(total, parameters.capacitance, omega, -sign * current)
+    envelopes = [node_envelope(total, parameters.capacitance, omega, -sign * current * (1 + parameters.gm_slope * swing))
                  for omega, current in zip(omegas, parameters.transconductance)]
     fundamental = if_fundamental(difference, envelopes[0])
 
     product = envelopes[0] * np.conj(envelopes[1])
     beat = omegas[0] - omegas[1]
     drive = parameters.gate_transfer
-    tail_current = -parameters.g2 * drive[0] * np.conj(drive[1])
+    tail_current = -(parameters.g2 + parameters.g2_slope * swing) * drive[0] * np.conj(drive[1])
     tail = np.mean(difference * node_envelope(total, parameters.capacitance, beat, tail_current))
     own = -(curvature[0] + curvature[1]) * product
     switch_im2 = (np.mean(difference * node_envelope(total, parameters.capacitance, beat, own))
@@ -499,14 +515,28 @@ def balanced_gates(parameters, offset_a, offset_b):
     return plus + offset_a, minus, minus + offset_b, plus
 
 
+def pair_nodes(parameters, offset_a, offset_b):
+    """Nodes A and B over one period with the offsets on g1 and g3.
+
+    An offset on g3, in the LO- phase, moves node B as one on g1 moves node A half a period
+    earlier, and node A as one on g1 moves node B.
+    """
+    own, cross = parameters.response
+    half = len(own) // 2
+    node_a = parameters.node + offset_a * own + offset_b * np.roll(cross, half)
+    node_b = parameters.node + offset_b * np.roll(own, half) + offset_a * cross
+    return node_a, node_b
+
+
 def mixer_terms(offset_a, offset_b, parameters):
     """IF output voltages per volt of source amplitude per tone: the first tone and the IM2 parts.
 
     The IF output carries i1 - i2 + i3 - i4, so both pairs add with their own signs.
     """
     g1, g2, g3, g4 = balanced_gates(parameters, offset_a, offset_b)
-    fundamental_a, im2_a = pair_terms(g1, g2, parameters.node, parameters, 1)
-    fundamental_b, im2_b = pair_terms(g3, g4, parameters.node, parameters, -1)
+    node_a, node_b = pair_nodes(parameters, offset_a, offset_b)
+    fundamental_a, im2_a = pair_terms(g1, g2, node_a, parameters, 1)
+    fundamental_b, im2_b = pair_terms(g3, g4, node_b, parameters, -1)
     fundamental = abs((fundamental_a + fundamental_b) * parameters.load[1])
     parts = {name: (im2_a[name] + im2_b[name]) * parameters.load[0] for name in im2_a}
     return fundamental, parts

@@ -679,36 +679,49 @@ def switch_table(env, gate, node, drain):
     return model.SwitchTable(gates, sources, table["current"].reshape(len(gates), len(sources)))
 
 
-def transconductor_g2(env, gate_bias, node):
-    """First and second-order coefficients of the transconductor's drain current, by central differences."""
+def transconductor_terms(env, gate_bias, node):
+    """The transconductor's drain current coefficients by central differences on a 3 x 3 grid of gate and drain.
+
+    Returns g1 = dI/dVg, g2 = (1/2) d2I/dVg2, the relative change of g1 per volt of drain and the
+    change of g2 per volt of drain.
+    """
     step = 0.01
     lines = [f"vdrain d 0 {node:.6g}", f"vg g 0 {gate_bias:.6g}",
              load_line("xgma").replace("xgma a vgm sa 0", "xgm d g sa 0"), load_line("xdega")]
-    control = ["op", "print -i(vdrain) > centre.txt", f"alter vg dc = {gate_bias + step:.6g}", "op",
-               "print -i(vdrain) > above.txt", f"alter vg dc = {gate_bias - step:.6g}", "op", "print -i(vdrain) > below.txt"]
+    control = []
+    for row in range(3):
+        for column in range(3):
+            control += [f"alter vg dc = {gate_bias + (row - 1) * step:.6g}", f"alter vdrain dc = {node + (column - 1) * step:.6g}",
+                        "op", f"print -i(vdrain) > grid_{row}{column}.txt"]
     simulate(env, "transconductor", device_deck(env, lines, control))
-    current = [next(iter(read_values(env["folder"] / f"{name}.txt").values())) for name in ("below", "centre", "above")]
+    current = np.array([[next(iter(read_values(env["folder"] / f"grid_{row}{column}.txt").values())) for column in range(3)]
+                        for row in range(3)])
     g1 = (current[2] - current[0]) / (2 * step)
     g2 = (current[2] - 2 * current[1] + current[0]) / (2 * step**2)
-    return g1, g2
+    return g1[1], g2[1], (g1[2] - g1[0]) / (2 * step * g1[1]), (g2[2] - g2[0]) / (2 * step)
 
 
 def rf_block(env, gate, node):
     """Transconductor current and gate voltage per volt of source at the tones, the node's capacitance
-    with one switch on and one off, and the IF load, from the load with its rf input alone."""
+    with one switch on and one off and the drains at ac ground, and the IF load, from the load with its
+    rf input alone."""
     on, off = gate.min(), gate.max()
     lines = [f".include {ROOT / 'bench/mixer_load_rf.spice'}", "vddm vddm 0 {vdd}",
              f"vg1 g1 0 {on:.6g}", f"vg2 g2 0 {off:.6g}", f"vg3 g3 0 {off:.6g}", f"vg4 g4 0 {on:.6g}",
              "vrfp rfsp 0 dc 0 ac 0.5", "vrfn rfsn 0 dc 0 ac -0.5",
              f"rsp rfsp rf_p {model.SOURCE_RESISTANCE / 2:g}", f"rsn rfsn rf_n {model.SOURCE_RESISTANCE / 2:g}",
              "xload g1 g2 g3 g4 vddm mixer_load",
-             "inode xload.a 0 dc 0 ac 0", "iload xload.outp 0 dc 0 ac 0"]
-    tones = " ".join(f"{tone:.8g}" for tone in model.TONES)
+             "inode xload.a 0 dc 0 ac 0", "iload xload.outp 0 dc 0 ac 0",
+             "cgroundp xload.outp 0 1e-18", "cgroundn xload.outn 0 1e-18"]
     control = ["op", "print v(xload.vgm) > bias.txt"]
     for index, tone in enumerate(model.TONES):
         control += [f"ac lin 1 {tone:.8g} {tone:.8g}", f"print i(v.xload.vta) v(xload.ina) > tone_{index}.txt", "destroy all"]
+    # The drains go to ac ground for the node alone. Through the on switch the IF capacitor would
+    # otherwise read as some 170 fF more at node A, which the model's grounded drains do not have.
     control += ["alter @vrfp[acmag] = 0", "alter @vrfn[acmag] = 0", "alter @inode[acmag] = 1",
+                "alter cgroundp = 1", "alter cgroundn = 1",
                 f"ac lin 1 {model.LO_FREQUENCY:g} {model.LO_FREQUENCY:g}", "print v(xload.a) > node.txt", "destroy all",
+                "alter cgroundp = 1e-18", "alter cgroundn = 1e-18",
                 "alter @inode[acmag] = 0", "alter @iload[acmag] = 1"]
     for index, frequency in enumerate((model.TONES[1] - model.TONES[0], model.TONES[0] - model.LO_FREQUENCY)):
         control += [f"ac lin 1 {frequency:.8g} {frequency:.8g}", f"print v(xload.outp) > load_{index}.txt", "destroy all"]
@@ -725,20 +738,63 @@ def rf_block(env, gate, node):
     return transconductance, gate_transfer, capacitance, load, bias
 
 
+def periodic_source(name, node, samples, harmonics=40):
+    """A B source that repeats one LO period of evenly spaced samples from t = 0, as their Fourier series."""
+    coefficients = model.harmonics_of(samples, harmonics)[harmonics:]
+    omega = 2 * math.pi * model.LO_FREQUENCY
+    terms = [f"{coefficients[0].real:.9g}"]
+    terms += [f"{2 * abs(c):.9g}*cos({n * omega:.12g}*time{np.angle(c):+.9g})" for n, c in enumerate(coefficients[1:], start=1)]
+    return f"{name} {node} 0 v = " + " + ".join(terms)
+
+
+def node_response(env, gate, step=3e-3, periods=10):
+    """Change of nodes A and B over one LO period per volt of offset on g1.
+
+    Two short runs of the load alone, its gates ideal in the balanced waveform and g1 moved by
+    plus and minus step, its rf input at rest. The load settles within a few periods, and the
+    last three are averaged.
+    """
+    count = len(gate)
+    minus = np.roll(gate, count // 2)
+    sample = LO_PERIOD / count
+    grid = (periods - 3) * LO_PERIOD + sample * np.arange(3 * count)
+    names = ["v(xload.a)", "v(xload.b)"]
+    nodes = []
+    for label, offset in (("up", step), ("down", -step)):
+        lines = [f".include {ROOT / 'bench/mixer_load_rf.spice'}", "vddm vddm 0 {vdd}",
+                 periodic_source("bg1", "g1", gate + offset), periodic_source("bg2", "g2", minus),
+                 periodic_source("bg3", "g3", minus), periodic_source("bg4", "g4", gate),
+                 f"rsp rf_p 0 {model.SOURCE_RESISTANCE / 2:g}", f"rsn rf_n 0 {model.SOURCE_RESISTANCE / 2:g}",
+                 "xload g1 g2 g3 g4 vddm mixer_load"]
+        # the response is a difference of two runs, so reltol is tightened as in the two-tone run
+        control = ["option reltol=3e-5", f"tran {sample:.6g} {periods * LO_PERIOD:.6g} 0 {sample:.6g}",
+                   "set wr_singlescale", "set wr_vecnames", f"wrdata nodes_{label}.txt {' '.join(names)}"]
+        simulate(env, f"nodes_{label}", device_deck(env, lines, control))
+        record = measure.read_table(env["folder"] / f"nodes_{label}.txt", ["time"] + names)
+        nodes.append([np.interp(grid, record["time"], record[name]).reshape(3, count).mean(axis=0) for name in names])
+    return (np.array(nodes[0]) - np.array(nodes[1])) / (2 * step)
+
+
 def mixer_parameters(env, table):
     gate, node, drain = balanced_waveforms(table)
     switch = switch_table(env, gate, node, drain)
     transconductance, gate_transfer, capacitance, load, bias = rf_block(env, gate, node)
-    g1, g2 = transconductor_g2(env, bias, float(np.mean(node)))
+    g1, g2, gm_slope, g2_slope = transconductor_terms(env, bias, float(np.mean(node)))
+    response = node_response(env, gate)
     crossing = np.gradient(gate - np.roll(gate, len(gate) // 2), LO_PERIOD / len(gate))
     print(f"lo_slope_v_per_ns = {np.max(np.abs(crossing)) * 1e-9:.4g}")
     print(f"switch_gm_ms = {np.max(switch.at(switch.conductance, node, gate)) * 1e3:.4g}")
     print(f"source_cap_ff = {capacitance * 1e15:.4g}")
     print(f"transconductor_g1_ms = {g1 * 1e3:.4g}")
     print(f"transconductor_g2_ma_per_v2 = {g2 * 1e3:.4g}")
+    print(f"transconductor_gm_slope_per_v = {gm_slope:.4g}")
+    print(f"transconductor_g2_slope_ma_per_v3 = {g2_slope * 1e3:.4g}")
     print(f"transconductor_rf_ms = {abs(transconductance[0]) * 1e3:.4g}")
     print(f"load_ohm = {abs(load[1]):.4g}")
-    return model.MixerParameters(gate, node, switch, capacitance, transconductance, gate_transfer, g2, load)
+    print(f"node_follow = {np.max(response[0]):.4g}")
+    print(f"node_cross = {np.max(np.abs(response[1])):.4g}")
+    return model.MixerParameters(gate, node, switch, capacitance, transconductance, gate_transfer, g2, load,
+                                 response, gm_slope, g2_slope)
 
 
 # iip2 of one sample from its own draw

@@ -1,4 +1,5 @@
 import os
+import re
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
@@ -340,6 +341,49 @@ def test_mixer_parameters_refuse_a_coarse_period():
                               [1e-3, 1e-3], [0.5, 0.5], 5e-4, [200, 200])
 
 
+def test_mixer_parameters_refuse_a_response_of_another_period():
+    parameters = square_law_parameters()
+    with pytest.raises(ValueError):
+        model.MixerParameters(parameters.gate, parameters.node, parameters.switch, 0.5e-12,
+                              [1e-3, 1e-3], [0.5, 0.5], 5e-4, [200, 200], np.zeros((2, 256)))
+
+
+def test_pair_nodes_follow_both_offsets():
+    parameters = square_law_parameters()
+    phase = np.arange(512) / 512
+    own, cross = 0.5 + 0.5 * np.cos(2 * np.pi * phase), 0.05 * np.sin(2 * np.pi * phase)
+    parameters.response = np.array([own, cross])
+    node_a, node_b = model.pair_nodes(parameters, 2e-3, 0.0)
+    assert np.allclose(node_a, parameters.node + 2e-3 * own)
+    assert np.allclose(node_b, parameters.node + 2e-3 * cross)
+    # g3 runs half a period behind g1, so its offset acts half a period later
+    node_a, node_b = model.pair_nodes(parameters, 0.0, 2e-3)
+    assert np.allclose(node_b, parameters.node + 2e-3 * np.roll(own, 256))
+    assert np.allclose(node_a, parameters.node - 2e-3 * cross)
+
+
+def test_a_node_that_follows_the_on_switch_leaves_less_switch_im2():
+    held = square_law_parameters()
+    follows = square_law_parameters()
+    minus = np.roll(follows.gate, 256)
+    # with the tail current fixed, node A follows the gate of whichever switch carries it
+    follows.response = np.array([0.5 + 0.5 * np.tanh((minus - follows.gate) / 0.05), np.zeros(512)])
+    before = model.mechanism_iip2_dbm(1e-3, 0.0, held)
+    after = model.mechanism_iip2_dbm(1e-3, 0.0, follows)
+    assert after["direct"] > before["direct"] + 5
+    assert after["capacitance"] > before["capacitance"] + 5
+
+
+def test_g2_slope_moves_the_tail_alone():
+    parameters = square_law_parameters()
+    first = model.mechanism_iip2_dbm(1e-3, 1e-3, parameters)
+    parameters.g2_slope = 5e-3
+    second = model.mechanism_iip2_dbm(1e-3, 1e-3, parameters)
+    assert abs(second["tail"] - first["tail"]) > 0.1
+    assert second["direct"] == pytest.approx(first["direct"], abs=1e-6)
+    assert second["capacitance"] == pytest.approx(first["capacitance"], abs=1e-6)
+
+
 # two-tone run on transistors
 
 from laiquad import draws, iip2_run, model_bench  # noqa: E402
@@ -489,6 +533,21 @@ def test_mechanisms_follow_their_own_parameters():
     assert first["tail"] - second["tail"] == pytest.approx(6.02, abs=0.01)
     assert second["direct"] == pytest.approx(first["direct"], abs=1e-6)
     assert second["capacitance"] == pytest.approx(first["capacitance"], abs=1e-6)
+
+
+def test_periodic_source_repeats_its_samples():
+    phase = np.arange(512) / 512
+    samples = 0.3 + 0.3 * np.cos(2 * np.pi * phase - 0.4) + 0.05 * np.sin(6 * np.pi * phase)
+    line = model_bench.periodic_source("bg1", "g1", samples)
+    name, node, ground, expression = line.split(" ", 3)
+    assert (name, node, ground) == ("bg1", "g1", "0") and expression.startswith("v = ")
+    time = np.concatenate([phase, phase + 3]) * 1e-9
+    constant, *terms = expression[4:].split(" + ")
+    values = np.full_like(time, float(constant))
+    for term in terms:
+        amplitude, omega, shift = re.fullmatch(r"(\S+)\*cos\((\S+)\*time([+-]\S+)\)", term).groups()
+        values += float(amplitude) * np.cos(float(omega) * time + float(shift))
+    assert np.allclose(values, np.concatenate([samples, samples]), atol=1e-9)
 
 
 # drive stage and mismatch batches
