@@ -38,8 +38,12 @@ corner.
 TEXT
     if [ "$mode" = sample ]; then
         cat <<'TEXT'
-Mismatch sample 1 (seed 1) runs whole: at code 54 on every gate (before), and at the codes of its
-trim on the offset in operation (after).
+Mismatch sample 1 (seed 1) runs whole: at code 54 on every gate (before), at the codes of its trim
+on the offsets in operation (after), and at the codes of its trim on the IM2 (after_im2). The trim
+on the IM2 aims both pairs' offsets in operation at the point where the model's IM2 of this sample
+vanishes (im2_target), which the model takes from the offsets' IM2 and from the sample's own IF load
+mismatch, read from its draw (load_mismatch). Its search starts from the same characterisation and
+running state as the trim on the offsets.
 
 TEXT
     else
@@ -49,15 +53,18 @@ Nominal devices run at code 54 on every gate (floor), and with g1 moved seven co
 stays at balance. The load case puts the draw of mismatch sample 1 (seed 1) on the mixer load's
 transconductor, its bias, its folding sources and the IF loads and capacitors, and leaves the quad
 and the driver nominal: the run reads the drawn terms from an operating point of sample 1 and sets
-them with alter, and each two-tone run of that case reads them back and must find them equal.
+them with alter, and each two-tone run of that case reads them back and must find them equal. The
+quad case does the same with sample 1's draw on the four switches alone, and runs at the codes of
+its own trim on the offsets in operation.
 
 TEXT
     fi
     echo "The results below were written by \`make iip2$( [ "$mode" = controlled ] && echo _controlled)\` on commit $(git rev-parse --short HEAD),"
     echo "which runs \`signoff sim $config iip2 -j 2\` with IIP2_JOBS=$jobs and keeps what it printed."
     if [ -n "${IIP2_REUSE:-}" ]; then
-        echo "The two-tone records were not run again: each was copied from $IIP2_REUSE, after the run checked"
-        echo "that the deck there and every file it includes are the same as its own (lines reused_... below)."
+        echo "The two-tone records named in the lines reused_... below were not run again: each was copied"
+        echo "from $IIP2_REUSE, after the run checked that the deck there and every file it includes are the"
+        echo "same as its own. Every other deck ran here."
     fi
     echo
     if [ -f "$out/iip2/spec/table.md" ]; then

@@ -91,12 +91,15 @@ def signature(text):
 
 
 def reused(env, name, text):
-    """The records of a deck copied from the run named by IIP2_REUSE, where that run held the same deck and files."""
+    """The records of a deck copied from the run named by IIP2_REUSE, where that run finished the same deck
+    with the same files. Any other deck runs here."""
     if not REUSE:
         return False
     earlier = Path(REUSE) / name
-    if not (earlier / "if.txt").is_file() or signature((earlier / "iip2.sp").read_text()) != signature(text):
-        raise measure.MeasureError(f"{earlier} does not hold a finished run of the deck {name}")
+    if not ((earlier / "if.txt").is_file() and (earlier / "iip2.sp").is_file()):
+        return False
+    if signature((earlier / "iip2.sp").read_text()) != signature(text):
+        return False
     folder = env["folder"] / name
     for record in ("if.txt", "draw.txt", "iip2.log"):
         shutil.copyfile(earlier / record, folder / record)

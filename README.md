@@ -120,9 +120,12 @@ The model (laiquad/model.py) holds the generator law with its designed binary un
 pair's offset sigma from the kit's four mismatch terms, the supply coupling against ripple
 frequency from a transient with the LO running, the gate-bias noise from .noise (and an
 estimate of the drive's noise, as ngspice has no periodic noise analysis), and the IIP2 of the
-switching-pair mechanisms with tones at 1.01 and 1.0103 GHz and the LO at 1 GHz. The model
-bench imposes its own one-sigma offset on one switch of each pair, of the same sign at the IF
-output, runs the trim on the offset in operation, and prints IIP2 before and after.
+mixer with tones at 1.01 and 1.0103 GHz and the LO at 1 GHz: the IM2 that each pair's offset in
+operation leaves, with the pairs' common sources following the offsets, and the IM2 of the IF
+loads' mismatch. The model bench takes mismatch sample 1 at its corner, reads the sample's own
+draw on the IF loads, trims it twice on transistors (on the offsets in operation, and on the IM2,
+where the search aims the offsets at the point at which the model's IM2 of that sample vanishes),
+and prints IIP2 untrimmed and after each trim. iip2_gain is the gain of the trim on the IM2.
 
 Two circuit slips are planted by signoff's faults check on copies of the project: bits 2 and 3
 of every generator built from each other's unit count (drawn to match, so LVS passes), which
@@ -147,10 +150,14 @@ the datasheet's result tables from a signoff run folder:
     make plots
     make datasheet RUN=build/signoff COMMIT=hash
 
-Two-tone IIP2 of one mismatch sample on transistors before and after trim, beside the model,
-written to doc/iip2.md (hours):
+Two-tone IIP2 of one mismatch sample on transistors untrimmed and after both trims, beside the
+model, written to doc/iip2.md, and the controlled two-tone runs that hold the model's mechanisms
+one at a time (nominal devices, a known code step on pair A, the sample's mismatch on the load
+alone and on the quad alone), written to doc/iip2_controlled.md (an hour or more each, with
+IIP2_JOBS=6 and IIP2_JOBS=8 ngspice runs side by side):
 
     make iip2
+    make iip2_controlled
 
 The shortest bench of each block at the crossings of the locked corners, written to
 doc/crossings.md:

@@ -586,3 +586,19 @@ The clean-clone CI run of commit 97237e8 passed its spec check, 20 of 20 rows, b
 check stopped: the patch of the drive-input wiring slip failed to apply. Cause: the patch carried
 the R_b lines as context, and commit 52409e2 had changed them. Fix: the patch is remade against
 the present drive, with the same one-line slip and the same header.
+
+## An IIP2 model whose offset term read ten times high, of the wrong sign
+
+The controlled two-tone runs (`make iip2_controlled` on commit 8c6631e, doc/iip2_controlled.md)
+read an IF IM2 of -0.271 uV per mV of pair A's offset in operation on transistors, where the
+model read +2.65 uV per mV. Cause: the model moved g1 by the offset and held node A, the pair's
+common source, at its balanced waveform. That turned the offset into a change of the on switch's
+gate-source voltage over its whole half period, which the circuit does not have. With the pair's
+current fixed, node A follows g1 by 0.73 V/V in g1's on half, and node B follows pair A's offset
+by up to 0.055 V/V through the shared loads. Scratch two-tone runs of the load alone with its
+gates driven in the model's own balanced waveform (scratch decks, not kept in the project)
+read -0.464 uV per mV, so the rest of the gap lies outside the load. Fix: the model bench takes the
+nodes' response to an offset on g1 from two 10 ns runs of the load alone, the node capacitance
+with the drains at ac ground (499 fF, where 675 fF held 175 fF of IF capacitor seen through the
+on switch), and the transconductor's gm and g2 against its drain voltage, which is node A. The
+model on commit e2d6ae8 then reads -0.361 uV per mV at tt, 2.5 dB above the transistors.
