@@ -319,6 +319,33 @@ def test_iip2_falls_6_db_when_the_offsets_double():
     assert one - two == pytest.approx(6.02, abs=0.2)
 
 
+def test_load_mismatch_adds_im2_that_follows_no_offset():
+    parameters = square_law_parameters()
+    parameters.load_mismatch = 1.0
+    fundamental, parts = model.sample_terms(0.0, 0.0, parameters)
+    assert abs(parts["load"]) == pytest.approx(5e-4 * 0.25, rel=1e-9)
+    assert model.sample_iip2_dbm(0.0, 0.0, parameters) == pytest.approx(model.intercept_dbm(fundamental, sum(parts.values())))
+
+
+def test_im2_target_cancels_the_load_im2():
+    parameters = square_law_parameters()
+    parameters.load_mismatch = 0.5
+    target = model.im2_target(parameters)
+    untrimmed = abs(model.im2_ratio(0.0, 0.0, parameters))
+    # both pairs add at the output, so the least offsets are equal; the step is linear, so the
+    # IM2's curvature in the offsets leaves about 1 % here
+    assert target[0] == pytest.approx(target[1], rel=1e-3)
+    assert abs(model.im2_ratio(*target, parameters)) < 3e-2 * untrimmed
+
+
+def test_im2_target_refuses_an_offset_beyond_its_limit():
+    parameters = square_law_parameters()
+    parameters.load_mismatch = 0.5
+    target = model.im2_target(parameters)
+    with pytest.raises(ValueError):
+        model.im2_target(parameters, limit=0.5 * np.max(np.abs(target)))
+
+
 def test_iip2_pairs_of_opposite_offsets_cancel_at_the_output():
     parameters = square_law_parameters()
     same = model.iip2_dbm(1e-3, 1e-3, parameters)

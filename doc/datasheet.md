@@ -111,6 +111,15 @@ differential drain current divided by its sensitivity to one code step, and the 
 offset with the LO at rest is reported beside it. The results below say which of the two
 offsets their trim runs nulled.
 
+Nulling the offsets does not null the IM2. The common-mode IM2 current of the transconductor
+flows through both IF loads, so any mismatch of the loads turns it into differential IM2 that
+no offset removes (about 5.6 µV at tt for mismatch sample 1, whose loads differ by 0.39 %).
+The trim on the IM2 therefore aims both pairs' offsets in operation at the point where the
+model's IM2 of the sample vanishes, so that the IM2 of a deliberate offset cancels the IM2 of
+the loads. It runs steps 3 and 4 again from the same characterisation, with the target in
+place of zero. The target takes the model's IM2 per volt of each pair's offset and the
+sample's own load mismatch. For sample 1 at tt it is -5.8 mV on each pair.
+
 The on-chip calibration will run the same search with a measured IM2 detector in place of
 the pairs' drain currents. It uses the fitted generator law of each gate, the 2 × 2
 cross-sensitivity of the pairs measured at code 54 and the joint code search of steps 1 to
