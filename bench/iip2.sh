@@ -10,6 +10,10 @@ case "$mode" in
     *) echo "usage: bash bench/iip2.sh sample|controlled" >&2; exit 2 ;;
 esac
 jobs=${IIP2_JOBS:-2}
+if [ -n "${IIP2_REUSE:-}" ] && [ -z "${IIP2_REUSE_RUN:-}" ]; then
+    echo "IIP2_REUSE needs IIP2_REUSE_RUN, the run that made the records, for the written results" >&2
+    exit 2
+fi
 
 rm -rf "$out"
 mkdir -p "$out"
@@ -63,8 +67,8 @@ TEXT
     echo "which runs \`signoff sim $config iip2 -j 2\` with IIP2_JOBS=$jobs and keeps what it printed."
     if [ -n "${IIP2_REUSE:-}" ]; then
         echo "The two-tone records named in the lines reused_... below were not run again: each was copied"
-        echo "from $IIP2_REUSE, after the run checked that the deck there and every file it includes are the"
-        echo "same as its own. Every other deck ran here."
+        echo "from the run of $IIP2_REUSE_RUN, after this run checked that the deck there and every file it"
+        echo "includes are the same as its own. Every other deck ran here."
     fi
     echo
     if [ -f "$out/iip2/spec/table.md" ]; then
