@@ -78,5 +78,11 @@ TEXT
     echo '```'
     cat "$out/iip2.log"
     echo '```'
+    echo
+    echo "Every figure the run printed (its command.log):"
+    echo
+    echo '```'
+    cat "$out/iip2/spec/iip2/tt/command.log" 2>/dev/null || echo "no command.log was written"
+    echo '```'
 } > "$out/iip2.md"
 mv "$out/iip2.md" "$doc"

@@ -239,6 +239,21 @@ drive, and for R1 from those runs and from scratch decks of the drives that were
        printed and bounded.
      - ripple_drift (ripple) at every corner. The misses at ss_hot and ff_hot stand in
        ``signoff/pending``.
+   * - R7
+     - The IIP2 gain was the model's assumption: the model bench imposed its own one-sigma
+       offsets, its offset term read about seven times the transistors', and it had no term
+       for the IM2 that follows no offset.
+     - the stretch row and the datasheet's IIP2 rest on an unverified model
+     - Controlled two-tone runs on transistors at tt separate the mechanisms (``make
+       iip2_controlled``). The model's pair nodes now follow the offsets, which brings its
+       offset term from +2.65 to -0.353 µV per mV against -0.271 µV on transistors, and it
+       gains the IF loads' mismatch, the term that no offset trim removes (4.25 µV against
+       5.64 µV on transistors for sample 1's loads). The model bench takes mismatch sample 1's
+       own draw at each corner, and a trim on the IM2 aims the offsets where the model's IM2
+       vanishes. On transistors it raises sample 1 at tt from 68.0 to 83.2 dBm (``make iip2`` on
+       commit e2d6ae8), where the trim on the offsets reaches 71.2 dBm.
+     - iip2_gain (model) at every corner. The 20 dB aim on transistors and the IM2 terms the
+       model lacks stand in ``signoff/pending``.
 
 Review of the symmetric drive
 -----------------------------

@@ -197,12 +197,44 @@ extracted):
 | Stage R*I while running | 0.860 V | 0.849 V | 0.822 V | 0.892 V | 0.820 V |
 | Drive tail VDS - VDSAT at rest | -30 mV | +12 mV | -44 mV | -26 mV | -82 mV |
 
-The stretch row iip2_gain comes from the model alone. On transistors, the two-tone run of tt
-sample 1 (`make iip2` on commit 52409e2, doc/iip2.md; tones at 1.01 and 1.0103 GHz, LO at
-1 GHz) reads 68.0 dBm at code 54 and 71.2 dBm on the codes of the trim on the offset in
-operation. For the same sample the model reads 60.3 and 112.2 dBm. So on the mixer the trim
-buys 3.2 dB, where the model predicts 52 dB, and the gains that the model prints are not
-confirmed on transistors (open item iip2_model).
+### IIP2
+
+The IIP2 that the trim buys was measured on transistors in two-tone runs of the whole driver
+with the mixer load at tt: tones at 1.01 and 1.0103 GHz with -10 dBm available each, LO at
+1 GHz, the IM2 read at 300 kHz as a phasor. The controlled cases come from `make
+iip2_controlled` (doc/iip2_controlled.md: the quad case ran on commit 1d2a982, the rest on
+commit 8c6631e) and mismatch sample 1 from `make iip2` on commit e2d6ae8 (doc/iip2.md). The
+model's figures beside them are those runs' own, from the model of commit e2d6ae8 with its
+parameters taken at tt and the offsets in operation that each run measured.
+
+| Case | Offsets in operation A, B | IM2, transistors | IIP2, transistors | IIP2, model |
+|---|---|---|---|---|
+| Nominal devices, code 54 (floor) | -0.009, +0.009 mV | 0.005 µV | 127.7 dBm | 166.3 dBm |
+| Nominal, g1 seven codes up | +3.19, +0.01 mV | -0.83 - 0.12j µV | 82.7 dBm | 80.2 dBm |
+| Nominal, g1 seven codes down | -3.31, +0.01 mV | +0.93 + 0.13j µV | 81.7 dBm | 79.7 dBm |
+| Sample 1's draw on the load alone | +0.10, +0.12 mV | -5.64 µV | 66.1 dBm | 68.6 dBm |
+| Sample 1's draw on the quad alone, trimmed on its offsets | +0.02, +0.13 mV | -0.51 + 0.08j µV | 86.8 dBm | 106.2 dBm |
+| Sample 1 whole, code 54 | -3.22, +7.14 mV | -4.53 µV | 68.0 dBm | 66.3 dBm |
+| Sample 1, trim on the offsets (57, 50, 46, 61) | +0.01, -0.00 mV | -3.14 + 0.12j µV | 71.2 dBm | 68.7 dBm |
+| Sample 1, trim on the IM2 (51, 56, 43, 70) | -5.63, -5.74 mV | +0.42 + 0.67j µV | 83.2 dBm | 96.8 dBm |
+
+The IM2 per mV of a pair's offset in operation reads -0.271 - 0.038j µV on transistors and
+-0.353 µV in the model (2.2 dB high). The IF loads' mismatch (0.39 % for sample 1) leaves
+-5.64 µV that no offset removes, and the model reads 4.25 µV for it (2.5 dB low). On these
+runs and on sample 1 untrimmed and trimmed on its offsets the model is within 2.5 dB of the
+transistors, and the floor lies far below every other figure in both views. The model has no
+term for the quad's own mismatch beyond its offset (-0.51 µV in the quad case, whose switch
+lengths differ by 1.5 and 2.4 %), and sample 1 trimmed on its offsets reads +3.0 µV above the
+sum of its load and quad cases, which by elimination the driver's mismatch leaves; its path
+was not traced. The trim on the offsets therefore buys 3.2 dB on the mixer. The trim on
+the IM2 buys 15.2 dB, against the aim of 20 dB: both pairs' offsets move the IM2 in one phase,
+8° from the load's, so they cancel the in-phase part and leave about 0.6 µV in quadrature
+(open item iip2_trim_transistors). At that null the model, which has neither the quadrature
+nor the quad's and driver's terms, reads 96.8 dBm against 83.2 dBm.
+
+The stretch row iip2_gain is the model's IIP2 after the trim on the IM2 over untrimmed, for
+mismatch sample 1 at each corner from its own draw, with both trims run on transistors by the
+model bench. The model bench prints the gain of the trim on the offsets beside it.
 
 ## Figures
 
