@@ -202,10 +202,11 @@ extracted):
 The IIP2 that the trim buys was measured on transistors in two-tone runs of the whole driver
 with the mixer load at tt: tones at 1.01 and 1.0103 GHz with -10 dBm available each, LO at
 1 GHz, the IM2 read at 300 kHz as a phasor. The controlled cases come from `make
-iip2_controlled` (doc/iip2_controlled.md: the quad case ran on commit 1d2a982, the rest on
-commit 8c6631e) and mismatch sample 1 from `make iip2` on commit e2d6ae8 (doc/iip2.md). The
-model's figures beside them are those runs' own, from the model of commit e2d6ae8 with its
-parameters taken at tt and the offsets in operation that each run measured.
+iip2_controlled` (doc/iip2_controlled.md; the quad case's records were made on commit 1d2a982,
+the rest on commit 8c6631e) and mismatch sample 1 from `make iip2` (doc/iip2.md; records made on
+commit e2d6ae8). Both documents were written on commit eea849e, whose runs checked and copied
+those records. The model's figures beside them come from the same runs, with the model of
+commit e2d6ae8, its parameters taken at tt and the offsets in operation that each run measured.
 
 | Case | Offsets in operation A, B | IM2, transistors | IIP2, transistors | IIP2, model |
 |---|---|---|---|---|

@@ -602,3 +602,20 @@ nodes' response to an offset on g1 from two 10 ns runs of the load alone, the no
 with the drains at ac ground (499 fF, where 675 fF held 175 fF of IF capacitor seen through the
 on switch), and the transconductor's gm and g2 against its drain voltage, which is node A. The
 model on commit e2d6ae8 then reads -0.361 uV per mV at tt, 2.5 dB above the transistors.
+
+## A record run that stopped on its own reuse check
+
+The first run of `make iip2_controlled` with the quad case (commit 30df25b) was to copy the
+floor, step and load records of commit 8c6631e and run only the quad's two decks. It stopped
+after 148 s: "quad_plus does not hold a finished run of the deck quad_plus". Cause: the reuse
+check treated a deck missing from the earlier run as an error, where it should run it. Fix: a
+deck is copied only where the earlier run finished the same deck with the same included files,
+and every other deck runs (commit 1d2a982).
+
+## Two layouts at once
+
+Two record runs started side by side in separate clones each rebuilt the trim array's layout,
+and one stopped in the kit's pcell library: "No such file or directory:
+'/tmp/via_stack_code_pre.py'". Cause: the library writes and removes that file under a fixed
+name, so two KLayout runs at once race on it. Fix: runs that build the layout start one after
+the other, a minute apart.
