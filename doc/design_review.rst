@@ -244,11 +244,12 @@ drive, and for R1 from those runs and from scratch decks of the drives that were
        offsets, its offset term read about seven times the transistors', and it had no term
        for the IM2 that follows no offset.
      - the stretch row and the datasheet's IIP2 rest on an unverified model
-     - Controlled two-tone runs on transistors at tt separate the mechanisms (``make
-       iip2_controlled``). The model's pair nodes now follow the offsets, which brings its
-       offset term from +2.65 to -0.353 µV per mV against -0.271 µV on transistors, and it
-       gains the IF loads' mismatch, the term that no offset trim removes (4.25 µV against
-       5.64 µV on transistors for sample 1's loads). The model bench takes mismatch sample 1's
+     - Controlled two-tone runs on transistors at tt (the trim array extracted, the rest
+       schematic) separate the mechanisms (``make iip2_controlled``, records of commit
+       8c6631e). The model's pair nodes now follow the offsets, which brings its offset term
+       from +2.65 to -0.353 µV per mV (model of commit e2d6ae8) against -0.271 µV on
+       transistors, and it gains the IF loads' mismatch, the term that no offset trim removes
+       (4.25 µV in the model against 5.64 µV on transistors for sample 1's loads). The model bench takes mismatch sample 1's
        own draw at each corner, and a trim on the IM2 aims the offsets where the model's IM2
        vanishes. On transistors it raises sample 1 at tt from 68.0 to 83.2 dBm (``make iip2`` on
        commit e2d6ae8), where the trim on the offsets reaches 71.2 dBm.

@@ -225,9 +225,9 @@ def report(env, state, offsets, parameters):
     print(f"im2_{state}_re_uv = {im2.real * 1e6:.4g}")
     print(f"im2_{state}_im_uv = {im2.imag * 1e6:.4g}")
     iip2 = iip2_from_spectrum(tones[10e6], spectrum[0], AMPLITUDE)
-    predicted = model.sample_iip2_dbm(*offsets, parameters)
-    # the model's IM2 phasor, scaled to the measured fundamental as the intercept is a ratio
     fundamental, parts = model.sample_terms(*offsets, parameters)
+    predicted = model.intercept_dbm(fundamental, sum(parts.values()))
+    # the model's IM2 phasor, scaled to the measured fundamental as the intercept is a ratio
     model_im2 = sum(parts.values()) * AMPLITUDE * tones[10e6] / fundamental
     print(f"iip2_{state}_dbm = {iip2:.4g}")
     print(f"model_iip2_{state}_dbm = {predicted:.4g}")
@@ -277,15 +277,20 @@ def sample(env):
         report(env, state, offsets[state], parameters)
 
 
+def trimmed(env, name, prelude=()):
+    """The trim on the offsets, in a folder of its own, and that folder's environment."""
+    own = dict(env, folder=env["folder"] / name)
+    own["folder"].mkdir(exist_ok=True)
+    return own, trim.trim_sample(own, prelude)
+
+
 def operation(env, name, codes_of_cases, prelude=()):
     """Offsets in operation at each case's codes, in a folder of its own.
 
     The trim on the sample gives the settled running state and the running sensitivity at the
     untrimmed codes; its codes are not used. Each other case runs from that state.
     """
-    own = dict(env, folder=env["folder"] / name)
-    own["folder"].mkdir(exist_ok=True)
-    result = trim.trim_sample(own, prelude)
+    own, result = trimmed(env, name, prelude)
     found = {}
     for case, codes in codes_of_cases.items():
         if codes == [model.UNTRIMMED] * 4:
@@ -298,21 +303,13 @@ def operation(env, name, codes_of_cases, prelude=()):
     return found
 
 
-def trimmed(env, name, prelude):
-    """The codes and offsets in operation of the trim on the offsets, in a folder of its own."""
-    own = dict(env, folder=env["folder"] / name)
-    own["folder"].mkdir(exist_ok=True)
-    result = trim.trim_sample(own, prelude)
-    return [int(code) for code in result["codes"]], np.asarray(result["after"], dtype=float)
-
-
 def controlled(env):
     """Nominal devices at the untrimmed codes and with pair A stepped each way, sample 1's mismatch on the
     load alone, and sample 1's mismatch on the quad alone on the codes of its trim on the offsets."""
-    header = sample_header(env)
-    draw = draws.load_draw(env, header)
+    both = draws.load_draw(env, sample_header(env), {**draws.load_terms(), **draws.quad_terms()})
+    draw = {label: both[label] for label in draws.load_terms()}
+    quad_draw = {label: both[label] for label in draws.quad_terms()}
     prelude = draws.load_prelude(draw)
-    quad_draw = draws.load_draw(env, header, draws.quad_terms())
     quad_prelude = draws.quad_prelude(quad_draw)
     untrimmed = [model.UNTRIMMED] * 4
     codes = {"floor": untrimmed,
@@ -325,7 +322,8 @@ def controlled(env):
         quad = pool.submit(trimmed, env, "quad", quad_prelude)
         parameters = pool.submit(lambda: model_bench.mixer_parameters(env, model_bench.running_record(env)))
         offsets = {**nominal.result(), **loaded.result()}
-        codes["quad"], offsets["quad"] = quad.result()
+        quad = quad.result()[1]
+        codes["quad"], offsets["quad"] = [int(code) for code in quad["codes"]], np.asarray(quad["after"], dtype=float)
         parameters = parameters.result()
     load_parameters = copy.copy(parameters)
     load_parameters.load_mismatch = model_bench.load_mismatch(env, draw, parameters)

@@ -414,11 +414,12 @@ class MixerParameters:
     response holds, over the same period, the change of node A and of node B per volt of offset on g1.
     Without it the nodes stay put when a gate moves, which overstates the IM2 an offset leaves several
     times over. gm_slope (1/V) and g2_slope (A/V3) are how the transconductor's gm, relative, and g2
-    change with its drain voltage, which is node A.
+    change with its drain voltage, which is node A. load_mismatch (ohm) is the IF loads' difference at
+    the IM2, out+ less out-, which one sample's draw sets and nominal devices leave at zero.
     """
 
     def __init__(self, gate, node, switch, capacitance, transconductance, gate_transfer, g2, load,
-                 response=None, gm_slope=0.0, g2_slope=0.0):
+                 response=None, gm_slope=0.0, g2_slope=0.0, load_mismatch=0.0):
         self.gate = np.asarray(gate, dtype=float)
         self.node = np.asarray(node, dtype=float)
         if self.gate.shape != self.node.shape or self.gate.ndim != 1 or len(self.gate) < 4 * HARMONICS + 1:
@@ -440,6 +441,7 @@ class MixerParameters:
             raise ValueError("node response needs both nodes over the gate's period")
         self.gm_slope = gm_slope
         self.g2_slope = g2_slope
+        self.load_mismatch = load_mismatch
 
 
 def harmonics_of(samples, count=HARMONICS):
@@ -478,6 +480,13 @@ def if_fundamental(difference, envelope):
     return np.mean(difference * envelope * phase)
 
 
+def transconductor_im2(parameters, swing=0.0):
+    """The transconductor's drain current at the IM2 per volt squared of source amplitude, its g2
+    following node A's swing from the balanced mean."""
+    drive = parameters.gate_transfer
+    return -(parameters.g2 + parameters.g2_slope * swing) * drive[0] * np.conj(drive[1])
+
+
 def pair_terms(gate_first, gate_second, node, parameters, sign):
     """A pair's IF current at the first tone and its IM2, per volt of source amplitude per tone.
 
@@ -499,8 +508,7 @@ def pair_terms(gate_first, gate_second, node, parameters, sign):
 
     product = envelopes[0] * np.conj(envelopes[1])
     beat = omegas[0] - omegas[1]
-    drive = parameters.gate_transfer
-    tail_current = -(parameters.g2 + parameters.g2_slope * swing) * drive[0] * np.conj(drive[1])
+    tail_current = transconductor_im2(parameters, swing)
     tail = np.mean(difference * node_envelope(total, parameters.capacitance, beat, tail_current))
     own = -(curvature[0] + curvature[1]) * product
     switch_im2 = (np.mean(difference * node_envelope(total, parameters.capacitance, beat, own))
@@ -570,10 +578,6 @@ def iip2_dbm(offset_a, offset_b, parameters):
 
 # iip2 of one sample
 
-def transconductor_im2(parameters):
-    """The transconductor's drain current at the IM2 per volt squared of source amplitude, from its dc curve."""
-    drive = parameters.gate_transfer
-    return -parameters.g2 * drive[0] * np.conj(drive[1])
 
 
 def load_im2(parameters):
@@ -582,7 +586,7 @@ def load_im2(parameters):
     Each pair passes its tail's IM2 current whole, half to each side, so out+ less out- carries the
     loads' difference (load_mismatch, ohm, out+ less out-) times one tail's current.
     """
-    return transconductor_im2(parameters) * getattr(parameters, "load_mismatch", 0.0)
+    return transconductor_im2(parameters) * parameters.load_mismatch
 
 
 def sample_terms(offset_a, offset_b, parameters):

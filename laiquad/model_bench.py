@@ -738,6 +738,13 @@ def rf_block(env, gate, node):
     return transconductance, gate_transfer, capacitance, load, bias
 
 
+def load_alone(gates):
+    """Deck lines of the mixer load alone, its rf input at rest on the source resistance, with the given gate sources."""
+    return [f".include {ROOT / 'bench/mixer_load_rf.spice'}", "vddm vddm 0 {vdd}", *gates,
+            f"rsp rf_p 0 {model.SOURCE_RESISTANCE / 2:g}", f"rsn rf_n 0 {model.SOURCE_RESISTANCE / 2:g}",
+            "xload g1 g2 g3 g4 vddm mixer_load"]
+
+
 def periodic_source(name, node, samples, harmonics=40):
     """A B source that repeats one LO period of evenly spaced samples from t = 0, as their Fourier series."""
     coefficients = model.harmonics_of(samples, harmonics)[harmonics:]
@@ -761,11 +768,8 @@ def node_response(env, gate, step=3e-3, periods=10):
     names = ["v(xload.a)", "v(xload.b)"]
     nodes = []
     for label, offset in (("up", step), ("down", -step)):
-        lines = [f".include {ROOT / 'bench/mixer_load_rf.spice'}", "vddm vddm 0 {vdd}",
-                 periodic_source("bg1", "g1", gate + offset), periodic_source("bg2", "g2", minus),
-                 periodic_source("bg3", "g3", minus), periodic_source("bg4", "g4", gate),
-                 f"rsp rf_p 0 {model.SOURCE_RESISTANCE / 2:g}", f"rsn rf_n 0 {model.SOURCE_RESISTANCE / 2:g}",
-                 "xload g1 g2 g3 g4 vddm mixer_load"]
+        lines = load_alone([periodic_source("bg1", "g1", gate + offset), periodic_source("bg2", "g2", minus),
+                            periodic_source("bg3", "g3", minus), periodic_source("bg4", "g4", gate)])
         # the response is a difference of two runs, so reltol is tightened as in the two-tone run
         control = ["option reltol=3e-5", f"tran {sample:.6g} {periods * LO_PERIOD:.6g} 0 {sample:.6g}",
                    "set wr_singlescale", "set wr_vecnames", f"wrdata nodes_{label}.txt {' '.join(names)}"]
@@ -806,11 +810,8 @@ def load_mismatch(env, draw, parameters):
     switches' drains as in operation.
     """
     on = float(parameters.gate.min())
-    lines = [f".include {ROOT / 'bench/mixer_load_rf.spice'}", "vddm vddm 0 {vdd}",
-             *(f"vg{gate} g{gate} 0 {on:.6g}" for gate in range(1, 5)),
-             f"rsp rf_p 0 {model.SOURCE_RESISTANCE / 2:g}", f"rsn rf_n 0 {model.SOURCE_RESISTANCE / 2:g}",
-             "xload g1 g2 g3 g4 vddm mixer_load",
-             "ip xload.outp 0 dc 0 ac 1", "in xload.outn 0 dc 0 ac 0"]
+    lines = load_alone([f"vg{gate} g{gate} 0 {on:.6g}" for gate in range(1, 5)])
+    lines += ["ip xload.outp 0 dc 0 ac 1", "in xload.outn 0 dc 0 ac 0"]
     frequency = model.TONES[1] - model.TONES[0]
     control = [*draws.load_prelude(draw), "op", *draws.readback("load_mismatch_draw"),
                f"ac lin 1 {frequency:.8g} {frequency:.8g}", "print v(xload.outp) > load_p.txt", "destroy all",

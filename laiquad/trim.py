@@ -440,11 +440,10 @@ def search(env, gates_model, matrix, before, start, start_static, target, prelud
     return closest(applied, matrix, target), applied
 
 
-def trim_sample(env, prelude=(), target=(0.0, 0.0)):
+def trim_sample(env, prelude=()):
     """Characterise, measure with the lo running, search, apply and search again, on one sample.
 
-    The search puts both pairs' offsets in operation on target, which is zero for the trim on the
-    offsets. The result keeps what retrim needs to search again for another target.
+    The result keeps what retrim needs to search again for another target.
     """
     record = []
     prelude = list(prelude)
@@ -462,7 +461,7 @@ def trim_sample(env, prelude=(), target=(0.0, 0.0)):
         running(env, "running_b", step_b, start, start_static, probes["running_b"], prelude=prelude, record=record),
     )
     before = offsets(matrix, base["current"])
-    best, applied = search(env, gates_model, matrix, before, start, start_static, target, prelude, record)
+    best, applied = search(env, gates_model, matrix, before, start, start_static, (0.0, 0.0), prelude, record)
 
     return {
         "codes": best["codes"],

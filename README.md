@@ -100,7 +100,8 @@ the LO at 2.7 GHz skewed 22 % of a period, and the LO at rest. lo_swing misses 0
 ff_hot_low crossing (0.356 V, doc/crossings.md, `make crossings` on commit 52409e2). That miss,
 the drive tail's saturation (design review S2), two measurement doubts (duty_error_record,
 trim_settling), the trim on the IM2 that reaches 15.2 dB on transistors against the aim of
-20 dB (iip2_trim_transistors) and the IM2 terms the model lacks (iip2_model_terms) stand in
+20 dB (`make iip2` on commit e2d6ae8, tt sample 1, the trim array extracted and the rest
+schematic; iip2_trim_transistors) and the IM2 terms the model lacks (iip2_model_terms) stand in
 signoff/pending with their figures. `make running` on commit 52409e2 (doc/running.md,
 transistors with the array extracted) shows that at ss_cold the trim's four-period records
 agree within 0.013 mV with a record five R_iso C_dec long. `make samples` on the same commit

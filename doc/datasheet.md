@@ -113,12 +113,15 @@ offsets their trim runs nulled.
 
 Nulling the offsets does not null the IM2. The common-mode IM2 current of the transconductor
 flows through both IF loads, so any mismatch of the loads turns it into differential IM2 that
-no offset removes (about 5.6 µV at tt for mismatch sample 1, whose loads differ by 0.39 %).
+no offset removes (5.64 µV at tt for mismatch sample 1, whose loads differ by 0.39 %, in the
+load case of `make iip2_controlled`, records of commit 8c6631e, transistors with the trim array
+extracted).
 The trim on the IM2 therefore aims both pairs' offsets in operation at the point where the
 model's IM2 of the sample vanishes, so that the IM2 of a deliberate offset cancels the IM2 of
 the loads. It runs steps 3 and 4 again from the same characterisation, with the target in
 place of zero. The target takes the model's IM2 per volt of each pair's offset and the
-sample's own load mismatch. For sample 1 at tt it is -5.8 mV on each pair.
+sample's own load mismatch. For sample 1 at tt it is -5.79 mV on each pair (`make iip2` on commit
+e2d6ae8, model).
 
 The on-chip calibration will run the same search with a measured IM2 detector in place of
 the pairs' drain currents. It uses the fitted generator law of each gate, the 2 × 2
@@ -200,8 +203,8 @@ extracted):
 
 ### IIP2
 
-The IIP2 that the trim buys was measured on transistors in two-tone runs of the whole driver
-with the mixer load at tt: tones at 1.01 and 1.0103 GHz with -10 dBm available each, LO at
+The IIP2 that the trim buys was measured on transistors (the trim array extracted, the rest
+schematic) in two-tone runs of the whole driver with the mixer load at tt: tones at 1.01 and 1.0103 GHz with -10 dBm available each, LO at
 1 GHz, the IM2 read at 300 kHz as a phasor. The controlled cases come from `make
 iip2_controlled` (doc/iip2_controlled.md; the quad case's records were made on commit 1d2a982,
 the rest on commit 8c6631e) and mismatch sample 1 from `make iip2` (doc/iip2.md; records made on

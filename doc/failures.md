@@ -590,8 +590,8 @@ the present drive, with the same one-line slip and the same header.
 ## An IIP2 model whose offset term read ten times high, of the wrong sign
 
 The controlled two-tone runs (`make iip2_controlled` on commit 8c6631e, doc/iip2_controlled.md)
-read an IF IM2 of -0.271 uV per mV of pair A's offset in operation on transistors, where the
-model read +2.65 uV per mV. Cause: the model moved g1 by the offset and held node A, the pair's
+read an IF IM2 of -0.271 uV per mV of pair A's offset in operation on transistors (the trim
+array extracted, the rest schematic), where the model read +2.65 uV per mV. Cause: the model moved g1 by the offset and held node A, the pair's
 common source, at its balanced waveform. That turned the offset into a change of the on switch's
 gate-source voltage over its whole half period, which the circuit does not have. With the pair's
 current fixed, node A follows g1 by 0.73 V/V in g1's on half, and node B follows pair A's offset
