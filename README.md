@@ -95,7 +95,7 @@ extracted and the rest of the driver schematic, with nominal devices unless samp
 | Duty error that the skewed run puts at the gates | >= 1.5 % | 1.86 to 3.67 % | every corner |
 | Drift of a ripple record | <= 0.1 mV | 0.0107 to 0.0468 mV | every corner |
 
-Supply rejection is met at every corner in all three runs of the ripple bench: the LO at 1 GHz,
+Supply rejection is met at the five sign-off corners in all three runs of the ripple bench: the LO at 1 GHz,
 the LO at 2.7 GHz skewed 22 % of a period, and the LO at rest. lo_swing misses 0.4 V at the
 ff_hot_low crossing (0.356 V, doc/crossings.md, `make crossings` on commit 52409e2). That miss,
 the drive tail's saturation (design review S2), two measurement doubts (duty_error_record,

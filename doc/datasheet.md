@@ -80,8 +80,8 @@ one common-centroid array (Figure 6).
 | Code pins | static CMOS levels, 0 V or vdd, a higher code raises the gate bias |
 | Untrimmed code | 54 on every gate, the middle of the trim span |
 
-The code pins are static. A new code reaches its gate through R_iso and C_dec, with a time
-constant of about 60 ns at tt and 90 ns at ss_cold, so codes should change only while the
+The code pins are static. A new code reaches its gate through the level shift, R_iso and
+C_dec, and the gate first moves past its new level, so codes should change only while the
 mixer's output is not in use. With the LO at rest every CML stage rests balanced and draws
 its full tail current, which the power-at-rest row bounds at tt.
 
@@ -103,6 +103,10 @@ The trim of one driver and mixer proceeds in four steps:
    weak pull of each pair's common mode to its untrimmed level that only breaks ties.
 4. The codes are applied, the pairs' currents are measured, and the search is repeated from
    the measured currents at most twice.
+
+The residual holds for codes searched at the temperature and supply of use. Each generator's
+mismatch drifts with temperature on its own, so codes held while the temperature or the supply
+moves can miss the 1 mV residual, and the search must be run again when either changes.
 
 The offset that sets IIP2 is the one in operation, with the LO running, which adds each
 gate's dynamic mismatch (switch capacitances, C_c, feeds) to the static one. The trim

@@ -619,3 +619,11 @@ and one stopped in the kit's pcell library: "No such file or directory:
 '/tmp/via_stack_code_pre.py'". Cause: the library writes and removes that file under a fixed
 name, so two KLayout runs at once race on it. Fix: runs that build the layout start one after
 the other, a minute apart.
+
+## A code-change time constant of R_iso C_dec alone
+
+The datasheet gave the time a new code takes to reach its gate as the time constant of R_iso
+and C_dec. Cause: that leaves out the level shift and the generator diode, which sit in the same
+path, and a step of one code carries the gate past its new level before it settles. Fix: the
+figures are withdrawn, and the datasheet asks that codes change only while the mixer's output
+is not in use.
