@@ -34,7 +34,7 @@ signoff: venv extracted
 	signoff run $(CONFIG)
 
 # once, outside CI: the shortest bench of each block at the crossings, written to doc/crossings.md
-crossings: venv
+crossings: venv build/extracted/laiquad_trim_array_merged.spice
 	bash bench/crossings.sh
 
 # once, outside CI: the trim's short records against a long one at ss_cold, written to doc/running.md
