@@ -33,7 +33,7 @@ signoff: venv extracted
 	signoff run $(ARRAY_CONFIG)
 	signoff run $(CONFIG)
 
-# once, outside CI: the shortest bench of each block at the crossings, written to doc/crossings.md
+# once, outside CI: the shortest bench of each block and the ripple bench at the crossings, written to doc/crossings.md
 crossings: venv build/extracted/laiquad_trim_array_merged.spice
 	bash bench/crossings.sh
 

@@ -255,6 +255,12 @@ drive, and for R1 from those runs and from scratch decks of the drives that were
        commit e2d6ae8), where the trim on the offsets reaches 71.2 dBm.
      - iip2_gain (model) at every corner. The 20 dB aim on transistors and the IM2 terms the
        model lacks stand in ``signoff/pending``.
+   * - R8
+     - At ss with bcs passives and 1.08 V, code 0 leaves the generator sinks in triode,
+       and 10 mV of ripple moves a pair 0.55 mV.
+     - breaks ripple_bias
+     - None fits the quad's headroom (four attempts)
+     - ripple at the crossings, ``signoff/pending``
 
 Review of the symmetric drive
 -----------------------------

@@ -70,6 +70,8 @@ xrf nsink ngf vss rhigh w=1u l=2.1u ; about 3.3 kohm, 75 ns with the sink gates 
 * generator sinks, 48 uA each
 * the gates sit only 0.15 to 0.2 V above vss at the slow corners, so the sinks run near weak inversion for a
 * low saturation voltage. Below about 0.17 V a wide sink holds its current better than a narrow one of the same area.
+* with ss devices and bcs passives, code 0 puts vb at 0.10 to 0.13 V, below saturation. The sink's ripple current
+* then parts the two gates of a pair by about 0.5 mV for 10 mV of supply ripple, and no shift fits there.
 xk1 vb1 ngf vss vss sg13_lv_nmos w=128u l=4u ng=32 ; 48 uA, twice xn3, vdsat 0.12 V at ss_cold and 0.17 V at ss_hot_bcs
 xk2 vb2 ngf vss vss sg13_lv_nmos w=128u l=4u ng=32 ; as xk1
 xk3 vb3 ngf vss vss sg13_lv_nmos w=128u l=4u ng=32 ; as xk1

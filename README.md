@@ -96,8 +96,11 @@ extracted and the rest of the driver schematic, with nominal devices unless samp
 | Drift of a ripple record | <= 0.1 mV | 0.0107 to 0.0468 mV | every corner |
 
 Supply rejection is met at the five sign-off corners in all three runs of the ripple bench: the LO at 1 GHz,
-the LO at 2.7 GHz skewed 22 % of a period, and the LO at rest. lo_swing misses 0.4 V at the
-ff_hot_low crossing (0.356 V, doc/crossings.md, `make crossings` on commit 52409e2). That miss,
+the LO at 2.7 GHz skewed 22 % of a period, and the LO at rest. It fails at ss with bcs passives
+and 1.08 V, where code 0 leaves the generator sinks below saturation: 0.546 mV at 85 C and
+0.493 mV at -20 C against 0.1 mV, with the records drifting 0.47 and 0.44 mV (doc/crossings.md,
+`make crossings` on commit 3b77c1d, transistors with the array extracted). lo_swing misses 0.4 V
+at the ff_hot_low crossing (0.356 V, the same run). Those misses,
 the drive tail's saturation (design review S2), two measurement doubts (duty_error_record,
 trim_settling), the trim on the IM2 that reaches 15.2 dB on transistors against the aim of
 20 dB (`make iip2` on commit e2d6ae8, tt sample 1, the trim array extracted and the rest
@@ -161,7 +164,7 @@ IIP2_JOBS=6 and IIP2_JOBS=8 ngspice runs side by side):
     make iip2
     make iip2_controlled
 
-The shortest bench of each block at the crossings of the locked corners, written to
+The shortest bench of each block and the ripple bench at the crossings of the locked corners, written to
 doc/crossings.md:
 
     make crossings

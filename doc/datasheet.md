@@ -141,8 +141,16 @@ at wcs with ss and at bcs with ff. Every transistor figure of signoff/laiquad.to
 a simulation of the driver with the mixer load, with the trim array extracted from its drawn
 layout inside the otherwise schematic driver. signoff/trim_array.toml holds the extracted
 array alone, each generator on a bench sink of its nominal current. doc/crossings.md holds
-the shortest benches at the crossings of process, passives, supply and temperature, and
-doc/samples.md the trim over 100 mismatch samples at tt.
+the shortest benches and the ripple bench at the crossings of process, passives, supply and
+temperature, and doc/samples.md the trim over 100 mismatch samples at tt.
+
+Supply rejection fails at ss with bcs passives and 1.08 V. There code 0 puts the gate bias at
+0.126 V (85 °C) and 0.104 V (−20 °C), below the generator sinks' saturation, and 10 mV of
+ripple moves a pair at codes 0 and 127 by 0.546 mV and 0.493 mV, where the limit is 0.1 mV.
+The ripple records there drift by 0.47 and 0.44 mV, so ripple_drift misses too. At the ff
+crossings it reads 0.070 and 0.060 mV (`make crossings` on commit 3b77c1d, transistors
+with the trim array extracted). lo_swing misses 0.4 V at ff_hot_low in the same run (0.356 V),
+and every other row of the crossings is met.
 
 <!-- generated results: begin -->
 

@@ -627,3 +627,50 @@ and C_dec. Cause: that leaves out the level shift and the generator diode, which
 path, and a step of one code carries the gate past its new level before it settles. Fix: the
 figures are withdrawn, and the datasheet asks that codes change only while the mixer's output
 is not in use.
+
+## Supply rejection lost to the sinks at the slow crossing with bcs passives
+
+With ss transistors, bcs passives and 1.08 V, 10 mV of 10 MHz ripple moves a pair at codes 0
+and 127 by 0.546 mV at 85 °C and 0.493 mV at −20 °C (the ripple bench at the crossings
+ss_hot_bcs and ss_cold_bcs, transistors with the trim array extracted), against 0.1 mV. The ripple
+bench had run only at the five sign-off corners. Cause: at code 0 the gate bias sits at 0.126 V
+(85 °C) and 0.104 V (−20 °C), below the sinks' saturation voltage of 0.165 and 0.125 V, so the
+sinks' output conductance rises from about 20 µS to 90 and 103 µS (operating points of the
+schematic). The ripple current that the sink then draws flows through the diode and the level
+shift, whose impedance differs between codes 0 and 127, so the two gates of a pair part. The
+bcs passives raise the core current by about 36 % against wcs, and the diode's vsg with it by
+about 55 mV, which the shift does not take back. The same records drift by 0.47 and 0.44 mV,
+because the tone's onset settles slowly there. A 4 µs run at rest reads a steady tone of
+0.487 mV at ss_hot_bcs and a mean moved by only 0.031 mV, so the miss is the tone and not a
+rectified shift. The ripple bench and its rows now run at the crossings (`make crossings`).
+
+## Attempts at the sinks' headroom at the slow crossing with bcs passives
+
+The small-signal figure falls below 0.07 mV at ss_hot_bcs only once code 0 sits near 0.195 V
+there. Halving the whole shift does that, and puts code 127 at ss_hot 87 mV higher, where the
+folding sources' 58 mV of headroom is gone. At 85 °C the gate bias must fit between about
+0.19 V (the sinks at bcs) and 0.237 V (the folding sources at wcs), which is less than the
+trim span of 55 mV alone. Four attempts were run on scratch copies of the tree of commit
+76b58bc, each read by the ripple bench at ss_hot_bcs and ss_cold_bcs with the array extracted:
+
+1. More rhigh and less rsil in the shift (1.61 kΩ of rsil and 3.35 kΩ of rhigh at tt), keeping
+   52.6 mV of headroom at ss_hot: 0.440 and 0.534 mV. rhigh falls further at bcs, but rises
+   with cold, so what 85 °C gains −20 °C loses.
+2. Sinks four times as wide (512 µm by 4 µm, their mirror alike, the filter resistor a
+   quarter) with the shift at 1.87 kΩ of rsil and 2.68 kΩ of rhigh: 0.234 and 0.128 mV. The
+   wider sinks leave saturation lower, but their higher output conductance in saturation
+   compresses the trim, and the range at ss_cold falls from 21.9 to 21.0 mV.
+3. Attempt 2 with the shift at 2.68 kΩ of rsil and 1.56 kΩ of rhigh and a 20 pF PMOS
+   capacitor from each gate bias to VDD, which carries the sinks' ripple current: 0.087 and
+   0.057 mV, and settling at ss_cold 1.78 µs. The record at ss_hot_bcs drifts 0.198 mV,
+   because the sink still rectifies the whole ripple on its drain, and a 4 µs run at rest
+   moves the pair's mean by 0.148 mV, which is itself a move of the bias past the limit.
+4. Attempt 2 with a 10 pF cap_cmim from each gate bias to vss, which holds the node still so
+   that the sink sees no ripple: 0.101 and 0.105 mV, drift 0.135 mV, a mean moved by 0.009 mV
+   at rest, and 27,000 µm² of MIM for the four.
+
+None is in the product. Each pays with area, a trim margin or a settling margin and still
+misses a ripple row at the crossing, so the circuit is unchanged and the row stands in
+signoff/pending. A real fix needs the sinks off the gate-bias node, which this generator and
+shift do not allow. The small-signal figures are from scratch ac runs of the driver with its
+load, and the settling from the powerup bench on the same copies.
